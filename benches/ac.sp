@@ -1,0 +1,61 @@
+* foygm ac: response at every code
+* ==============================================================================
+* ac.sp    filter response and code ratio at every code
+* ==============================================================================
+
+.include fixture.sp
+.option method=gear reltol=1e-4
+
+Vsp    srcp   vcm    dc 0 ac 0.5
+Vsn    srcn   vcm    dc 0 ac 0.5 180
+
+.control
+save outp outn vdd
+op
+let high = v(vdd)
+set highv = "$&high"
+setplot const
+let high = $highv
+
+* codes 7 down to 0
+let f3 = vector(8)
+let peak = vector(8)
+set wr_singlescale
+let code = 7
+while code >= 0
+  let b0 = high * (code % 2)
+  let b1 = high * (floor(code / 2) % 2)
+  let b2 = high * floor(code / 4)
+  alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
+  alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
+  alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
+  ac dec 200 100k 200meg
+  let h = db(v(outp) - v(outn))
+  let passband = h[0]
+  let corner = passband - 3
+  meas ac fc when h = $&corner fall = 1
+  let hmax = vecmax(h)
+  let f3[code] = fc
+  let peak[code] = hmax - passband
+  let mhz = fc / 1e6
+  echo "f3db_mhz_code$&code = $&mhz"
+  set file = response_code{$&code}.txt
+  wrdata $file h
+  destroy
+  let code = code - 1
+end
+
+* figures
+let top = f3[7] / 1e6
+echo "f3db_top_mhz = $&top"
+let code = 0
+while code < 8
+  let ratio = 100 * (f3[code] / f3[7] * 11 / (4 + code) - 1)
+  let pk = peak[code]
+  echo "peaking_db = $&pk"
+  if code < 7
+    echo "ratio_error_pct = $&ratio"
+  end
+  let code = code + 1
+end
+.endc
