@@ -13,7 +13,7 @@
 
 Vdd    vdd    0      {vdd}
 Rbias  rbias  0      {rext}
-XBIAS  rbias vbn vbp vcm ibuf vdd 0 bias
+XBIAS  rbias vbn vbp vcas vcm ibuf vdd 0 bias
 Vibuf  vdd    ibuf   0
 
 * composite
@@ -27,7 +27,7 @@ Vs2    s2     0      0
 Vs2b   s2b    0      {vdd}
 Vs4    s4     0      0
 Vs4b   s4b    0      {vdd}
-XDUT   inp inn outp outn vbn vbp vbp s1 s1b s2 s2b s4 s4b vdd 0 gm_composite
+XDUT   inp inn outp outn vbn vbp vcas vbp s1 s1b s2 s2b s4 s4b vdd 0 gm_composite
 
 * lone unit for residual gm, HD3 and noise
 Vuip   uip    vcm    dc 0 ac 0.5 sin(0 0.05 1meg 0 0 0)
@@ -38,7 +38,7 @@ Vuop   uopx   vcm    0
 Vuon   uonx   vcm    0
 Vusel  usel   0      {vdd}
 Vuselb uselb  0      0
-XUNIT  uip uin uop uon vbn vbp vbp usel uselb vdd 0 gm_unit
+XUNIT  uip uin uop uon vbn vbp vcas vbp usel uselb vdd 0 gm_unit
 
 * 4kT reference, a resistor's own noise
 Rref   ref    0      10k

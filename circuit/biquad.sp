@@ -2,7 +2,7 @@
 * biquad.sp    Gm-C biquad with four composites and two CMFB loops
 * ==============================================================================
 * Node A: s Ca vA = G (vin - vB - vA). Node B: s Cb vB = G vA. Ca and Cb are
-* sized from the lossy node equations with A = G / go of about 22, so the MIM
+* sized from the lossy node equations with the unit gain A = G / go, so the MIM
 * side of each node is the total less the composites, detector and wire.
 * wa and wb are the sides of the square cap_cmim on node A and node B.
 
@@ -10,7 +10,7 @@
 .include cmfb_detector.sp
 .include cmfb_servo.sp
 
-.subckt biquad inp inn outp outn vbn vbp vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss
+.subckt biquad inp inn outp outn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss
 + wa=30u wb=30u
 
 * ------------------------------------------------------------------------------
@@ -18,16 +18,16 @@
 * ------------------------------------------------------------------------------
 
 * input, +G vin into node A
-XGIN   inp  inn  ap   an   vbn vbp vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
+XGIN   inp  inn  ap   an   vbn vbp vcas vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
 
 * damping, -G vA into node A
-XGDMP  an   ap   ap   an   vbn vbp vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
+XGDMP  an   ap   ap   an   vbn vbp vcas vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
 
 * feedback, -G vB into node A
-XGFB   outn outp ap   an   vbn vbp vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
+XGFB   outn outp ap   an   vbn vbp vcas vcmfba sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
 
 * forward, +G vA into node B
-XGFWD  ap   an   outp outn vbn vbp vcmfbb sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
+XGFWD  ap   an   outp outn vbn vbp vcas vcmfbb sel1 sel1b sel2 sel2b sel4 sel4b vdd vss gm_composite
 
 * ------------------------------------------------------------------------------
 * Common-mode loops

@@ -14,7 +14,7 @@
 * Bias and control
 * ------------------------------------------------------------------------------
 
-XBIAS  rbias vbn vbp vcm ibuf vdd vss bias
+XBIAS  rbias vbn vbp vcas vcm ibuf vdd vss bias
 
 XCODE  code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b
 +      mxa mxab mxb mxbb ten tenb vdd vss code_driver
@@ -23,10 +23,10 @@ XCODE  code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b
 * Filter, high-Q section first
 * ------------------------------------------------------------------------------
 
-XBQ1   inp  inn  midp midn vbn vbp vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=54.9u wb=32.2u
-XBQ2   midp midn outp outn vbn vbp vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=30.9u wb=56.6u
+XBQ1   inp  inn  midp midn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
++      wa=45.9u wb=29.8u
+XBQ2   midp midn outp outn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
++      wa=20.5u wb=57.3u
 
 * ------------------------------------------------------------------------------
 * Test path
@@ -47,6 +47,7 @@ XWGP   gatep vss cparasitic c=5f
 XWGN   gaten vss cparasitic c=5f
 XWVBN  vbn   vss cparasitic c=300f   $ bias lines across both biquads
 XWVBP  vbp   vss cparasitic c=300f
+XWVCAS vcas  vss cparasitic c=300f
 XWVCM  vcm   vss cparasitic c=150f
 XWS1   sel1  vss cparasitic c=60f
 XWS1B  sel1b vss cparasitic c=60f

@@ -16,12 +16,39 @@ XM1   dn    inp   tailm vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ gm/ID 7.7 at 
 XM2   dp    inn   tailm vss  sg13_lv_nmos w=1u    l=1u    ng=1
 
 * cascodes
-XM13  outn  vcas  dn    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ gm/gds of M1 is only 30, A goes from 22 to 65
-XM14  outp  vcas  dp    vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM13  outn  cg    dn    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ gm/gds of M1 is only 30, so A needs a cascode; L for low VTH
+XM14  outp  cg    dp    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
 
-* dummy pair
-XM3   vdd   inp   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1, drain on vdd
-XM4   vdd   inn   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1
+* cascode gate switch
+* An idle cascode with its gate on vcas leaks from the clamped drains into the
+* output and lowers A at the low codes, so its gate goes to vss.
+XM21  cg    selb  vcas  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ passes vcas near vdd
+XM22  cg    selb  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* dummy pair, cascoded to vdd like the main pair
+XM3   dd3   inp   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
+XM4   dd4   inn   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1
+XM15  vdd   vcas  dd3   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copy of M13
+XM16  vdd   vcas  dd4   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+
+* idle-side clamps
+* The pair that carries no current has its drains pulled to vdd. Left floating,
+* they settle near the output through the cascode channel and couple the lead
+* capacitors onto the output, which moves the node capacitance with the code.
+XM17  dn    sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ main side, on while the unit is off
+XM18  dp    sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XM19  dd3   selb  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ dummy side, on while the unit is on
+XM20  dd4   selb  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+* phase lead
+* Each input couples into the cascode source on its own output side, which
+* cancels the lag of M1 and its cascode (1.5 deg at 40 MHz) and so holds Q at
+* every code. The dummy side carries the same capacitors, so the input sees the
+* same load in either state.
+XC1   inp   dp    cap_cmim w=3.1u  l=3.1u                        $ 15 fF
+XC2   inn   dn    cap_cmim w=3.1u  l=3.1u
+XC3   inp   dd4   cap_cmim w=3.1u  l=3.1u
+XC4   inn   dd3   cap_cmim w=3.1u  l=3.1u
 
 * steered tail
 XM5   tail  vbn   vss   vss  sg13_lv_nmos w=4u    l=2u    ng=2   $ 19 uA, gate never leaves vbn
@@ -32,10 +59,10 @@ XM7   taild selb  tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 XM8   src   selb  vdd   vdd  sg13_lv_pmos w=6u    l=0.13u ng=2   $ 10 mV at 19 uA
 
 * loads, seven fixed fingers and one on vcmfb per side
-XM9   outp  vbp   src   vdd  sg13_lv_pmos w=3.5u  l=3u    ng=1   $ 88% of 9.5 uA, long for gain and noise
-XM10  outp  vcmfb src   vdd  sg13_lv_pmos w=0.5u  l=3u    ng=1   $ 12%, mirrors the servo diode
-XM11  outn  vbp   src   vdd  sg13_lv_pmos w=3.5u  l=3u    ng=1
-XM12  outn  vcmfb src   vdd  sg13_lv_pmos w=0.5u  l=3u    ng=1
+XM9   outp  vbp   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1   $ 87.5% of 9.5 uA, saturated at ss_cold
+XM10  outp  vcmfb src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1   $ 12.5%, mirrors the servo diode
+XM11  outn  vbp   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1
+XM12  outn  vcmfb src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1
 
 .ends gm_unit
 

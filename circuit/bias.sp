@@ -1,0 +1,89 @@
+* ==============================================================================
+* bias.sp    constant-gm bias, start-up and reference voltages
+* ==============================================================================
+
+.subckt bias rbias vbn vbp vcas vcm ibuf vdd vss
+
+* ------------------------------------------------------------------------------
+* Constant-gm core, K = 4
+* ------------------------------------------------------------------------------
+* XMA is a copy of the unit's M1 at its current, with its source lifted by
+* XRA to the unit's tail-node voltage. XRB gives the four-fold side the same
+* lift, so V_GS(A) - V_GS(B) is still I x rbias. XRB also keeps the loop gain
+* near 0.5 when a pin capacitance shorts rbias, so the core stays stable with
+* any capacitance on the pin.
+
+XMA   ng    ng    sa    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
+XRA   sa    vss   vss        rppd         w=1u    l=137u          $ tail-node lift, 0.19 V at tt
+
+XMB1  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ four copies of M1
+XMB2  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
+XMB3  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
+XMB4  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
+XRB   sb    rbias vss        rppd         w=1u    l=137u          $ same lift as XRA
+
+XPA   ng    pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ wide, so its copies saturate at 0.1 V
+XPB   pg    pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+
+XCP   pg    vdd   cap_cmim     w=26u   l=26u                      $ 1 pF, holds the mirror gate to vdd
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* While ng stays below the sense threshold, kick is pulled up and XMS3 drives
+* current into the core. Once the core conducts, XMS1 holds kick at vss and
+* only the pull-up current of about 0.1 uA remains.
+
+XMS1  kick  ng    vss   vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ sense
+XMS2  kick  vss   vdd   vdd  sg13_lv_pmos w=0.15u l=20u   ng=1   $ weak pull-up
+XMS3  vdd   kick  ng    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ injector
+
+* ------------------------------------------------------------------------------
+* Tail bias vbn
+* ------------------------------------------------------------------------------
+* The tail copy XMN sits below copies of M1 and the steering switch with their
+* gates on vcm and vdd, so its drain is at the unit's tail voltage. The tail
+* device gains about 3.5% per 100 mV of drain voltage, so a plain diode would
+* set the tails 9% low. The sink of the load bias is stacked the same way.
+
+XPN1  vbn   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ twice the core current
+XPN2  vbn   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XMNC1 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copies of M1
+XMNC2 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1
+XMNS  nm    vdd   nt    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ copy of the switch XM6
+XMN   nt    vbn   vss   vss  sg13_lv_nmos w=4u    l=2u    ng=2   $ copy of the unit tail XM5
+
+* ------------------------------------------------------------------------------
+* Load bias vbp
+* ------------------------------------------------------------------------------
+
+XMKC  vbp   vcm   km    vss  sg13_lv_nmos w=0.875u l=1u   ng=1   $ M1 at 0.875 of its width
+XMKS  km    vdd   kt    vss  sg13_lv_nmos w=1.75u l=0.13u ng=1
+XMK   kt    vbn   vss   vss  sg13_lv_nmos w=1.75u l=2u    ng=1   $ 0.875 of one tail side
+XMP   vbp   vbp   sp    vdd  sg13_lv_pmos w=7u    l=2u    ng=1   $ copy of the load XM9
+XMW   sp    vss   vdd   vdd  sg13_lv_pmos w=2.6u  l=0.13u ng=1   $ load switch scaled to 8.3 uA
+
+* ------------------------------------------------------------------------------
+* Common mode vcm
+* ------------------------------------------------------------------------------
+
+XPV   vcm   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XMV   vcm   vcm   sv    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1 on the tail-node lift
+XRV   sv    vss   vss        rppd         w=1u    l=137u
+XCV   vcm   vss   cap_cmim     w=26u   l=26u                      $ 1 pF against coupling from the servo gates
+
+* ------------------------------------------------------------------------------
+* Cascode bias vcas
+* ------------------------------------------------------------------------------
+
+XPC   vcas  pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XMC   vcas  vcas  sc    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copy of the cascode XM13
+XRC   sc    vss   vss        rppd         w=1u    l=280u          $ M1 drain voltage
+
+* ------------------------------------------------------------------------------
+* Test-buffer sink
+* ------------------------------------------------------------------------------
+
+XMI   ibuf  vbn   vss   vss  sg13_lv_nmos w=4u    l=2u    ng=2   $ copy of XM5, 19 uA
+
+.ends bias

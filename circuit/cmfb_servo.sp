@@ -1,0 +1,45 @@
+* ==============================================================================
+* cmfb_servo.sp    common-mode servo driving the vcmfb mirror line
+* ==============================================================================
+* A rise of vdet above vref cuts the current of XM8, and with it the diode
+* current, so vcmfb rises and the controlled loads deliver less.
+
+.subckt cmfb_servo vdet vcm vcmfb vbn vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+* replica detector
+XM1   vdd   vcm   vref  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ copy of the detector pair
+XM2   vdd   vcm   vref  vss  sg13_lv_nmos w=2u    l=1u    ng=1
+XM3   vref  vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ copy of the detector tail
+
+* tail bias
+XM4   pb    vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ about 5 uA
+XM5   pb    pb    vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=2
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+
+XM6   ps    pb    vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=2   $ copy of XM5, 0.15 V left at ss_cold
+XM7   n1    vref  ps    vdd  sg13_lv_pmos w=4u    l=1u    ng=2   $ PMOS because vdet is only about 0.35 V
+XM8   n2    vdet  ps    vdd  sg13_lv_pmos w=4u    l=1u    ng=2
+
+* mirror load
+XM9   n1    n1    vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1
+XM10  n2    n2    vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1
+
+* ------------------------------------------------------------------------------
+* Output into the vcmfb diode
+* ------------------------------------------------------------------------------
+
+XM11  vcmfb n2    vss   vss  sg13_lv_nmos w=4u    l=2u    ng=4   $ four times XM10, sets the loop gain
+XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ fixed share of the diode current
+
+* diode, 11 fingers of the controlled load, ratio 6 to 66 loads at code 7
+XM13  vcmfb vcmfb dsrc  vdd  sg13_lv_pmos w=11u   l=2u    ng=11
+XM14  dsrc  vss   vdd   vdd  sg13_lv_pmos w=5u    l=0.13u ng=2   $ copies the drop of the units' load switch
+
+.ends cmfb_servo
