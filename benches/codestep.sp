@@ -1,6 +1,6 @@
 * foygm codestep: code 3 to 4 with the filter idle
 * ==============================================================================
-* codestep.sp    vbn dip and node settling after a code step
+* codestep.sp    bias dips and node settling after a code step
 * ==============================================================================
 * Code 3 to 4 moves every switched group at once: group 1 and 2 turn off and
 * group 4 turns on. The step comes at 300 ns with 1 ns edges. A node has
@@ -13,7 +13,7 @@ Vsp    srcp   vcm    dc 0
 Vsn    srcn   vcm    dc 0
 
 .control
-save vdd xdut.vbn xdut.xbq1.ap xdut.xbq1.an xdut.midp xdut.midn
+save vdd xdut.vbn xdut.vcas xdut.xbq1.ap xdut.xbq1.an xdut.midp xdut.midn
 + xdut.xbq2.ap xdut.xbq2.an outp outn
 op
 let high = v(vdd)
@@ -28,6 +28,12 @@ meas tran vbnbefore avg xdut.vbn from = 200n to = 300n
 meas tran vbnlow min xdut.vbn from = 300n to = 1.5u
 let dip = 1000 * (vbnbefore - vbnlow)
 echo "vbn_dip_mv = $&dip"
+
+* vcas dip, from the cascode gates that the new group charges
+meas tran vcasbefore avg xdut.vcas from = 200n to = 300n
+meas tran vcaslow min xdut.vcas from = 300n to = 1.5u
+let casdip = 1000 * (vcasbefore - vcaslow)
+echo "vcas_dip_mv = $&casdip"
 
 * node settling
 let tolerance = 5m

@@ -22,10 +22,11 @@ XMB3  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XMB4  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XRB   sb    rbias vss        rppd         w=1u    l=137u          $ same lift as XRA
 
-XPA   ng    pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ wide, so its copies saturate at 0.1 V
+XPA   ng    pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ wide, so its copies saturate at 0.1 V
 XPB   pg    pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 
-XCP   pg    vdd   cap_cmim     w=26u   l=26u                      $ 1 pF, holds the mirror gate to vdd
+XRF   pg    pf    vss        rppd         w=1u    l=137u          $ mirror-gate pole near 1.7 MHz
+XCP   pf    vdd   cap_cmim     w=26u   l=26u                      $ 1 pF plus 1.6 pF of gates
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -46,8 +47,8 @@ XMS3  vdd   kick  ng    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1   $ injector
 * device gains about 3.5% per 100 mV of drain voltage, so a plain diode would
 * set the tails 9% low. The sink of the load bias is stacked the same way.
 
-XPN1  vbn   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ twice the core current
-XPN2  vbn   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XPN1  vbn   pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ twice the core current
+XPN2  vbn   pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 XMNC1 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copies of M1
 XMNC2 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XMNS  nm    vdd   nt    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ copy of the switch XM6
@@ -67,7 +68,7 @@ XMW   sp    vss   vdd   vdd  sg13_lv_pmos w=2.6u  l=0.13u ng=1   $ load switch s
 * Common mode vcm
 * ------------------------------------------------------------------------------
 
-XPV   vcm   pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XPV   vcm   pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 XMV   vcm   vcm   sv    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1 on the tail-node lift
 XRV   sv    vss   vss        rppd         w=1u    l=137u
 XCV   vcm   vss   cap_cmim     w=26u   l=26u                      $ 1 pF against coupling from the servo gates
@@ -76,7 +77,7 @@ XCV   vcm   vss   cap_cmim     w=26u   l=26u                      $ 1 pF against
 * Cascode bias vcas
 * ------------------------------------------------------------------------------
 
-XPC   vcas  pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
+XPC   vcas  pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 XMC   vcas  vcas  sc    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copy of the cascode XM13
 XRC   sc    vss   vss        rppd         w=1u    l=280u          $ M1 drain voltage
 

@@ -17,13 +17,13 @@ XM3   vref  vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ copy of the d
 
 * tail bias
 XM4   pb    vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ about 5 uA
-XM5   pb    pb    vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=2
+XM5   pb    pb    vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=4
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 
-XM6   ps    pb    vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=2   $ copy of XM5, 0.15 V left at ss_cold
+XM6   ps    pb    vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=4   $ copy of XM5, wide for the 0.13 V left at ss_cold
 XM7   n1    vref  ps    vdd  sg13_lv_pmos w=4u    l=1u    ng=2   $ PMOS because vdet is only about 0.35 V
 XM8   n2    vdet  ps    vdd  sg13_lv_pmos w=4u    l=1u    ng=2
 

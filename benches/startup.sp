@@ -1,0 +1,112 @@
+* foygm startup: bias settling after a supply ramp
+* ==============================================================================
+* startup.sp    bias current settling after a supply ramp
+* ==============================================================================
+* The whole filter loads the bias. Each case ramps vdd and vddio from 0 V and
+* prints the time from the end of the ramp until the current in rbias last
+* leaves a 2% band around its conducting value. The conducting value comes
+* from an operating point at full supply, which must carry more than 30 mV on
+* rbias. A core that never settles prints the whole time after the ramp.
+
+.include ../circuit/foygm.sp
+.option method=gear reltol=1e-4
+
+.param rext=14.3k
+
+* ------------------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------------------
+
+Vdd    vdd    0      dc {vdd}   pwl(0 0 1u {vdd})
+Vddio  vddio  0      dc {vddio} pwl(0 0 1u {vddio})
+
+* external resistor, with pad, package and board capacitance switched in
+Rbias  rbias  0      {rext}
+Cpin   rbias  0      1f
+
+* driving stage at vcm, 1 kohm per side
+Vsp    srcp   vcm    dc 0
+Vsn    srcn   vcm    dc 0
+Rsp    srcp   inp    1k
+Rsn    srcn   inn    1k
+
+* output and pad loads
+Cop    outp   0      100f
+Con    outn   0      100f
+Cpp    padp   0      2p
+Cpn    padn   0      2p
+
+* code 0, test mode off
+Rc0    code0   0     1k
+Rc1    code1   0     1k
+Rc2    code2   0     1k
+Rten   test_en 0     1k
+Rmux   mux_sel 0     1k
+
+XDUT   inp inn outp outn vcm code0 code1 code2 mux_sel test_en padp padn rbias vdd vddio 0 foygm
+
+* ------------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------------
+
+.control
+save rbias vdd vddio
+op
+let final = v(rbias)
+let high = v(vdd)
+let highio = v(vddio)
+set finalv = "$&final"
+set highv = "$&high"
+set highiov = "$&highio"
+setplot const
+let final = $finalv
+let floor = 30m
+let ramps = vector(4)
+let ramps[0] = 1u
+let ramps[1] = 1u
+let ramps[2] = 1m
+let ramps[3] = 1m
+let caps = vector(4)
+let caps[0] = 1f
+let caps[1] = 20p
+let caps[2] = 1f
+let caps[3] = 20p
+let after = 20u
+let window = 10u
+
+let case = 0
+while case lt 4
+  let ramp = ramps[case]
+  let stop = ramp + after
+  let step = 50n
+  if ramp gt 10u
+    let step = 1u
+  end
+  let capacitance = caps[case]
+  alter @vdd[pwl] = [ 0 0 $&ramp $highv ]
+  alter @vddio[pwl] = [ 0 0 $&ramp $highiov ]
+  alter @cpin[capacitance] = $&capacitance
+  tran 2n $&stop 0 $&step
+
+  * last time outside the band
+  let away = abs(v(rbias) - final) gt 0.02 * final
+  let settle = 1e6 * (vecmax(away * time) - ramp)
+  if settle lt 0
+    let settle = 0
+  end
+  if final lt floor
+    let settle = 1e6 * after
+  end
+  echo "settle_us = $&settle"
+
+  * peak-to-peak ripple over the last window
+  let late = time gt stop - window
+  let top = vecmax(v(rbias) * late)
+  let bottom = vecmin(v(rbias) * late + top * (1 - late))
+  let ripple = 100 * (top - bottom) / final
+  echo "ripple_pct = $&ripple"
+
+  destroy
+  let case = case + 1
+end
+.endc
