@@ -33,14 +33,14 @@ XM16  vdd   vcas  dd4   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
 
 * idle-side clamps
 * The pair that carries no current has its drains pulled to vdd. Left floating,
-* they settle near the output through the cascode channel and couple the lead
+* they settle near the output through the cascode channel and couple the advance
 * capacitors onto the output, which moves the node capacitance with the code.
 XM17  dn    sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ main side, on while the unit is off
 XM18  dp    sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM19  dd3   selb  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ dummy side, on while the unit is on
 XM20  dd4   selb  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
-* phase lead
+* phase advance
 * Each input couples into the cascode source on its own output side, which
 * cancels the lag of M1 and its cascode (1.5 deg at 40 MHz) and so holds Q at
 * every code. The dummy side carries the same capacitors, so the input sees the

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each failure met while designing the first cut is kept here with its cause and
+fix. Figures come from the schematic at tt, with ideal bias and common-mode
+stand-ins in a scratch copy of the project, unless a note says otherwise.
+
+1. Unit gain
+------------
+
+Without a cascode the unit gain A = G / go was about 22, against the 40 that
+the capacitor sizing assumes. The intrinsic gm / gds of M1 at gm/ID 7.7 is
+only about 30 at any length. An NMOS cascode on each main drain raised A to
+about 95.
+
+2. Loads in triode at ss_cold
+-----------------------------
+
+The PMOS loads of w=3.5u l=3u needed 0.32 V of V_SD,sat at ss_cold, while
+only 0.29 V is left above vcm. They were widened to w=7u l=2u, which
+needs 0.20 V.
+
+3. Cascode gate above vdd
+-------------------------
+
+A cascode of l=0.13u, with its threshold and body effect, would need vcas above
+the 1.08 V supply at ss_cold. Its length was raised to 0.5 um for a lower
+threshold.
+
+4. Q moved with the code
+------------------------
+
+The lag of M1 (charge partition) and its cascode was 1.5 degrees at 40 MHz. It
+raised Q of the first biquad by 6.7 % at code 7 and by 1.5 % at code 0, so
+code 0 lay 3.6 % below its ratio. A 15 fF cap_cmim from each input to the
+cascode source on its output side cancels the lag in each unit that is on.
+Copies on a cascoded dummy side keep the input capacitance equal in both
+states.
+
+5. Floating idle drains
+-----------------------
+
+The drains of the pair that carries no current floated, settled near the
+output through the cascode channel, and put the phase-advance capacitors on
+the output. Output capacitance doubled at code 0 and code 0 lay 13.5 % low.
+Those drains are now pulled to vdd.
+
+6. Leak through the idle cascode
+--------------------------------
+
+With its drains pulled to vdd and its gate on vcas, the idle cascode leaked
+into the output, and G / go fell to 14 at code 0. The idle cascode's gate is
+now switched to vss.
+
+7. Test-path followers
+----------------------
+
+A follower of 20 um gave only 0.84 mS, because gm/ID of the HV PMOS is only
+4 to 5 there. It was widened to 60 um at 400 uA. Halving the transmission
+gates saved only 1.5 fF and made the flatness vary with corner, so the gates
+were kept at NMOS 1 um and PMOS 2 um.
