@@ -6,14 +6,16 @@
 
 .include ../circuit/foygm.sp
 
-.param rext=14.3k
+.param rext=11.4k
 
-* supplies
-Vdd    vdd    0      {vdd}
-Vddio  vddio  0      {vddio}
+* supplies, flat; the startup bench replaces the pwl with a ramp
+Vdd    vdd    0      dc {vdd}   pwl(0 {vdd} 1 {vdd})
+Vddio  vddio  0      dc {vddio} pwl(0 {vddio} 1 {vddio})
 
-* external bias resistor, 0.1% off chip
+* external bias resistor, 0.1% off chip; Cpin is the pad, package and board
+* capacitance on the pin, at most 20 pF, which the startup bench switches in
 Rbias  rbias  0      {rext}
+Cpin   rbias  0      1f
 
 * driving stage, 1 kohm per side
 Rsp    srcp   inp    1k

@@ -2,48 +2,22 @@
 * ==============================================================================
 * startup.sp    bias current settling after a supply ramp
 * ==============================================================================
-* The whole filter loads the bias. Each case ramps vdd and vddio from 0 V and
-* prints the time from the end of the ramp until the current in rbias last
-* leaves a 2% band around its conducting value. The conducting value comes
-* from an operating point at full supply, which must carry more than 30 mV on
-* rbias. A core that never settles prints the whole time after the ramp.
+* The whole filter of the fixture loads the bias, at code 0 with test mode
+* off. Each case ramps vdd and vddio from 0 V and prints the time from the end
+* of the ramp until the voltage on rbias last leaves a 2% band around its
+* conducting value. The conducting value comes from an operating point at full
+* supply and must exceed 30 mV, so a core stuck at zero current cannot pass. A
+* core that never settles prints the whole 20 us after the ramp. The 1 us ramp
+* can start the core by coupling alone, so the 1 ms ramp shows the start-up
+* leg. Each ramp runs with 1 fF and with 20 pF, the largest capacitance allowed
+* on the rbias pin.
 
-.include ../circuit/foygm.sp
+.include fixture.sp
 .option method=gear reltol=1e-4
 
-.param rext=14.3k
-
-* ------------------------------------------------------------------------------
-* Supplies and pins
-* ------------------------------------------------------------------------------
-
-Vdd    vdd    0      dc {vdd}   pwl(0 0 1u {vdd})
-Vddio  vddio  0      dc {vddio} pwl(0 0 1u {vddio})
-
-* external resistor, with pad, package and board capacitance switched in
-Rbias  rbias  0      {rext}
-Cpin   rbias  0      1f
-
-* driving stage at vcm, 1 kohm per side
+* the driving stage sits at vcm
 Vsp    srcp   vcm    dc 0
 Vsn    srcn   vcm    dc 0
-Rsp    srcp   inp    1k
-Rsn    srcn   inn    1k
-
-* output and pad loads
-Cop    outp   0      100f
-Con    outn   0      100f
-Cpp    padp   0      2p
-Cpn    padn   0      2p
-
-* code 0, test mode off
-Rc0    code0   0     1k
-Rc1    code1   0     1k
-Rc2    code2   0     1k
-Rten   test_en 0     1k
-Rmux   mux_sel 0     1k
-
-XDUT   inp inn outp outn vcm code0 code1 code2 mux_sel test_en padp padn rbias vdd vddio 0 foygm
 
 * ------------------------------------------------------------------------------
 * Cases

@@ -9,18 +9,21 @@
 * ------------------------------------------------------------------------------
 * XMA is a copy of the unit's M1 at its current, with its source lifted by
 * XRA to the unit's tail-node voltage. XRB gives the four-fold side the same
-* lift, so V_GS(A) - V_GS(B) is still I x rbias. XRB also keeps the loop gain
-* near 0.5 when a pin capacitance shorts rbias, so the core stays stable with
-* any capacitance on the pin.
+* lift, so V_GS(A) - V_GS(B) is still I x rbias. XRB also degenerates the
+* four-fold side when a pin capacitance shorts rbias at high frequency, so the
+* core's positive-feedback gain stays below one; the startup bench runs the
+* core with 20 pF on the pin, the most that the datasheet allows. The lifts
+* are sized for 9.3 uA, where the unit tail sits 70 mV above its saturation
+* voltage at tt.
 
 XMA   ng    ng    sa    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
-XRA   sa    vss   vss        rppd         w=1u    l=137u          $ tail-node lift, 0.19 V at tt
+XRA   sa    vss   vss        rppd         w=1u    l=138u          $ tail-node lift, 0.33 V at 9.3 uA at tt
 
 XMB1  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ four copies of M1
 XMB2  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XMB3  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XMB4  pg    ng    sb    vss  sg13_lv_nmos w=1u    l=1u    ng=1
-XRB   sb    rbias vss        rppd         w=1u    l=137u          $ same lift as XRA
+XRB   sb    rbias vss        rppd         w=1u    l=138u          $ same lift as XRA
 
 XPA   ng    pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4   $ wide, so its copies saturate at 0.1 V
 XPB   pg    pg    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
@@ -70,7 +73,7 @@ XMW   sp    vss   vdd   vdd  sg13_lv_pmos w=2.6u  l=0.13u ng=1   $ load switch s
 
 XPV   vcm   pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 XMV   vcm   vcm   sv    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1 on the tail-node lift
-XRV   sv    vss   vss        rppd         w=1u    l=137u
+XRV   sv    vss   vss        rppd         w=1u    l=138u          $ same lift as XRA, so vcm follows the unit
 XCV   vcm   vss   cap_cmim     w=26u   l=26u                      $ 1 pF against coupling from the servo gates
 
 * ------------------------------------------------------------------------------
@@ -79,7 +82,7 @@ XCV   vcm   vss   cap_cmim     w=26u   l=26u                      $ 1 pF against
 
 XPC   vcas  pf    vdd   vdd  sg13_lv_pmos w=16u   l=2u    ng=4
 XMC   vcas  vcas  sc    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copy of the cascode XM13
-XRC   sc    vss   vss        rppd         w=1u    l=280u          $ M1 drain voltage
+XRC   sc    vss   vss        rppd         w=1u    l=280u          $ vcas 1.07 V at tt, M1 drain 0.6 V
 
 * ------------------------------------------------------------------------------
 * Test-buffer sink

@@ -23,10 +23,17 @@ XCODE  code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b
 * Filter, high-Q section first
 * ------------------------------------------------------------------------------
 
+* The MIM sides come from the lossy node equations of biquad.sp with G of
+* 781 uS at code 7, the unit gain A = 62 measured at tt, and the node
+* parasitics (node A 1107 fF, node B 947 fF in the first section and 677 fF
+* in the second). The target in those equations is 40.95 MHz: sides sized for
+* 40.8 and 41.6 MHz gave 39.8 and 40.7 MHz in the ac bench at tt (schematic),
+* so the transistors sit about 2.4 % below the equations.
+
 XBQ1   inp  inn  midp midn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=45.9u wb=29.8u
++      wa=46.0u wb=28.7u
 XBQ2   midp midn outp outn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=20.5u wb=57.3u
++      wa=20.3u wb=56.1u
 
 * ------------------------------------------------------------------------------
 * Test path

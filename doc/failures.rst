@@ -59,3 +59,25 @@ A follower of 20 um gave only 0.84 mS, because gm/ID of the HV PMOS is only
 4 to 5 there. It was widened to 60 um at 400 uA. Halving the transmission
 gates saved only 1.5 fF and made the flatness vary with corner, so the gates
 were kept at NMOS 1 um and PMOS 2 um.
+
+8. Bias lifts that grew with current
+------------------------------------
+
+With lift resistors of 137 um the constant-gm core gave the reference device
+only 63 uS at the first rbias, so the top code lay near 35.5 MHz. Lowering
+rbias to reach 71 uS raised every lift with the current: vcm went to 0.84 V
+and vcas to 1.05 V at tt, which leaves too little for the loads at ss_cold.
+The lifts were resized for the current at 71 uS, and rbias was then chosen
+with them (run: tt operating points of the whole filter, schematic).
+
+9. Tail in triode, and a common-mode loop that changed sign
+-----------------------------------------------------------
+
+With lifts of 90 um the unit tail sat at 0.21 V against a saturation voltage
+of 0.235 V at tt. Its gds of 20 uS gave each composite a common-mode
+transconductance of about 0.2 mS, so a common-mode change of node B moved
+node A through the feedback composite and came back through the forward
+composite. The node-B loops measured a loop gain of -4 at 10 kHz, that is
+positive feedback, in the cmfb_loop bench at tt. The lifts were lengthened so
+that the tail sits 70 mV above its saturation voltage at tt (gds 6 uS); all
+eight loops then showed 84 to 110 degrees of margin at tt.

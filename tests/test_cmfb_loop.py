@@ -94,7 +94,10 @@ def notched(first_phase, second_phase):
     """|T| dips below unity between 1 and 3 MHz and falls for good at 30 MHz."""
     decade = np.log10(FREQUENCY)
     magnitude = np.interp(decade, [3, 5.8, 6.2, 6.3, 6.7, 7.3, 7.7, 9], [100, 3, 0.5, 0.5, 3, 3, 0.1, 1e-4])
-    phase = np.interp(decade, [3, 6, 6.5, 7.5, 9], [0, -first_phase, -60, -second_phase, -170])
+    # the phase is held flat across each falling crossing (1.3 MHz and 38 MHz),
+    # so the margin there is 180 less the given phase
+    phase = np.interp(decade, [3, 5.9, 6.25, 6.45, 7.35, 7.8, 9],
+                      [0, -first_phase, -first_phase, -60, -second_phase, -second_phase, -170])
     return magnitude * np.exp(1j * np.radians(phase))
 
 
