@@ -35,11 +35,12 @@ XM10  n2    n2    vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1
 * Output into the vcmfb diode
 * ------------------------------------------------------------------------------
 
-XM11  vcmfb n2    vss   vss  sg13_lv_nmos w=4u    l=2u    ng=4   $ four times XM10, sets the loop gain
-XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1   $ fixed share of the diode current
+XM11  vcmfb n2    vss   vss  sg13_lv_nmos w=8u    l=2u    ng=8   $ eight times XM10, sets the loop gain
+XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=2u    l=2u    ng=2   $ fixed share of the diode current
 
-* diode, 11 fingers of the controlled load, ratio 6 to 66 loads at code 7
-XM13  vcmfb vcmfb dsrc  vdd  sg13_lv_pmos w=11u   l=2u    ng=11
-XM14  dsrc  vss   vdd   vdd  sg13_lv_pmos w=5u    l=0.13u ng=2   $ copies the drop of the units' load switch
+* diode, 22 fingers of the controlled load, 31 uA for about 4 kohm on vcmfb,
+* ratio 3 to 66 loads at code 7
+XM13  vcmfb vcmfb dsrc  vdd  sg13_lv_pmos w=22u   l=2u    ng=22
+XM14  dsrc  vss   vdd   vdd  sg13_lv_pmos w=10u   l=0.13u ng=4   $ copies the drop of the units' load switch
 
 .ends cmfb_servo

@@ -58,11 +58,19 @@ XM7   taild selb  tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 * load switch at vdd
 XM8   src   selb  vdd   vdd  sg13_lv_pmos w=6u    l=0.13u ng=2   $ 10 mV at 19 uA
 
+* load gate switches
+* The source node of an idle unit's loads floats, and at ff_hot its loads
+* still conduct from outp to outn through it, so their gates go to vdd.
+XM24  lgf   sel   vbp   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ passes vbp, static
+XM25  lgf   sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XM26  lgc   sel   vcmfb vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XM27  lgc   sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
 * loads, seven fixed fingers and one on vcmfb per side
-XM9   outp  vbp   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1   $ 87.5% of 9.5 uA, saturated at ss_cold
-XM10  outp  vcmfb src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1   $ 12.5%, mirrors the servo diode
-XM11  outn  vbp   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1
-XM12  outn  vcmfb src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1
+XM9   outp  lgf   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1   $ 87.5% of 9.5 uA, saturated at ss_cold
+XM10  outp  lgc   src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1   $ 12.5%, mirrors the servo diode
+XM11  outn  lgf   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1
+XM12  outn  lgc   src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1
 
 .ends gm_unit
 

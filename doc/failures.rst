@@ -81,3 +81,19 @@ composite. The node-B loops measured a loop gain of -4 at 10 kHz, that is
 positive feedback, in the cmfb_loop bench at tt. The lifts were lengthened so
 that the tail sits 70 mV above its saturation voltage at tt (gds 6 uS); all
 eight loops then showed 84 to 110 degrees of margin at tt.
+
+10. Conducting loads in an idle unit
+------------------------------------
+
+With its load switch open, an idle unit's load sources float. At ff_hot the
+loads, with their gates still on vbp, conducted from outp to outn through
+that node, so G / go fell to 16 at code 0 and code 0 lay 9.5 % below its
+ratio (ac bench at ff_hot, schematic). An idle unit now switches its load
+gates to vdd. Code 0 then lay 1.0 % below its ratio at ff_hot.
+
+11. vcmfb above its budget
+--------------------------
+
+The first servo diode carried 16 uA and left vcmfb at 8.2 kohm at tt, twice
+the budget of the design review. The diode and the servo's output devices
+were doubled, which gives 4.1 kohm at tt and 4.5 kohm at ss_cold for 0.08 mW.

@@ -1,0 +1,132 @@
+=================================
+foygm design review, results
+=================================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed against the specification before design work began.
+Seven findings came out of it, R1 to R7. The table gives each failing case,
+its severity, the fix that went into the first circuit and the run that covers
+it. Figures are from the schematic with estimated wire loads, and the run that
+made each one is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A high-impedance servo output on the gates of 66 loads puts a pole
+       near 1 MHz, and the common-mode loops cross unity with 5 to 36
+       degrees of margin at code 7.
+     - Blocks the design
+     - The servo feeds a PMOS diode at vdd (cmfb_servo, 22 fingers, 31 uA),
+       and 12.5 % of every load mirrors it. vcmfb is 4.1 kohm at tt, 4.5
+       kohm at ss_cold and 3.9 kohm at ff_hot (operating points of the
+       whole filter), against a budget of about 4 kohm.
+     - Bench cmfb_loop, all four loops at codes 0 and 7 at every corner,
+       printing the phase margin and the settled common-mode error from the
+       operating point. The common-mode step transient is not built yet
+       and is on the pending list.
+   * - R2
+     - At gm/ID of 11 the third harmonic of eight composites adds up to
+       about -32 dBc at tt and -28 dBc at ss_cold.
+     - Misses thd
+     - M1 is 1 um by 1 um at 9.5 uA. gm/ID is 7.6 at tt. At ss_cold
+       (-20 C) it is 9.9, above the 8.5 aimed at, because the constant-gm
+       core lowers the current more than planned.
+     - Bench thd at codes 0 and 7 at every corner, and the single-pair HD3
+       of the composite bench. The ff, -20 C, 1.32 V crossing run has not
+       been made.
+   * - R3
+     - A load switch on the output side adds its channel to the node only
+       while the unit is on, so code 0 lies 1 to 2.3 % above its ratio.
+     - Misses code_ratio
+     - The switch sits between vdd and the load sources (XM8). An idle unit
+       also turns its load gates to vdd, because its floating load sources
+       conducted between the outputs at ff_hot.
+     - Composite bench (input and output capacitance at codes 0 and 7) and
+       bench ac at every corner.
+   * - R4
+     - A tail switched at its gate leaks at ff_hot and pulls vbn down by
+       charge sharing at a code step.
+     - Misses code_ratio
+     - One tail per unit, its gate always on vbn, steered by XM6 and XM7.
+     - Composite bench (residual gm of an idle unit at ff_hot) and the code
+       step run at ss_cold (vbn and vcas dips, node settling).
+   * - R5
+     - The noise estimate was 1.6 to 1.9 times too low, which leaves 234 to
+       251 uV against 300 uV.
+     - Margin at risk
+     - The high-Q section goes first. The loads are 2 um long.
+     - Bench noise at codes 0 and 7 at every corner, and the excess noise
+       factor of the composite bench.
+   * - R6
+     - Finite unit gain lowers Q and w0. At A = 30 the top code falls to
+       35.6 MHz.
+     - Margin at risk
+     - NMOS cascodes, and capacitors sized from the lossy node equations
+       with A = 62 measured at tt. A is 60 to 65 at tt and 80 to 90 at
+       ss_cold but 29 to 31 at ff_hot, where the loads' gds doubles. This
+       part is still open and is on the pending list.
+     - Composite bench (G / go at each code) and benches ac and thd.
+   * - R7
+     - Test-mode capacitance on the filter node moves the response by
+       0.07 to 0.14 dB.
+     - Margin at risk
+     - Transmission gates at the follower gates, so the route belongs to
+       the filter node in both modes.
+     - Bench testmode at every corner (filter change 0.045 dB at tt).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan gave four more cases. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Capacitance on the external rbias pin raises the core's
+       positive-feedback gain and can make the bias oscillate. No bench had
+       any capacitance on the pin.
+     - The four-fold side of the core has its own lift resistor (XRB) in
+       series with the pin, and the mirror gate has a 137 um rppd and 1 pF
+       of cap_cmim. The pin may carry at most 20 pF.
+     - Bench startup, with 1 fF and 20 pF on the pin at both supply ramps,
+       and the project's row rbias_pin_ripple on the rbias ripple after
+       settling.
+   * - 2
+     - A core stuck at zero current settles at once on its own final value,
+       so the startup row passes on a dead chip. A fast supply edge can
+       hide a weak start-up leg.
+     - Settling is measured against the conducting value from an operating
+       point at full supply, which must carry more than 30 mV on rbias, and
+       a core that never reaches it prints the whole 20 us. Each case runs
+       with a 1 us and a 1 ms ramp.
+     - Bench startup, the worst of its four cases.
+   * - 3
+     - The sequencer clears its state only on a strobe, so leaving and
+       re-entering test mode without a strobe starts at the old code.
+     - The sequencer is not built yet. test_en low must clear its state
+       asynchronously, and its bench must leave test mode mid-sequence and
+       re-enter with no strobe between. The rule stands in its pending row.
+     - Not built yet.
+   * - 4
+     - The sg13_lv sink that references the pad followers can see about
+       2.6 V in test mode.
+     - ibuf is a sink that stays below vdd. An sg13_hv NMOS cascode with its
+       gate on vdd (XMCAS in test_buffer) takes the vddio side.
+     - Bench testmode prints vdd less the ibuf voltage, and the project's
+       row ibuf_below_vdd holds it above zero (750 mV at tt).
