@@ -31,8 +31,8 @@ test: setup
 # ------------------------------------------------------------------------------
 
 filter: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) ac thd noise power --corner tt
-	$(VENV)/bin/python scripts/response.py --corner tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) ac thd noise power --corner tt --samples 0
+	$(VENV)/bin/python scripts/response.py --corner tt --plot doc/response_tt.png
 
 # ------------------------------------------------------------------------------
 # Block characterisation, no sign-off rows

@@ -97,3 +97,18 @@ gates to vdd. Code 0 then lay 1.0 % below its ratio at ff_hot.
 The first servo diode carried 16 uA and left vcmfb at 8.2 kohm at tt, twice
 the budget of the design review. The diode and the servo's output devices
 were doubled, which gives 4.1 kohm at tt and 4.5 kohm at ss_cold for 0.08 mW.
+
+12. Cutoff drift over supply and temperature (not fixed)
+--------------------------------------------------------
+
+The top-code cutoff moves far beyond the 5 % of the specification at every
+process (drift bench, schematic, whole sign-off run): about +15 % at -20 C
+and 1.32 V, and -36 to -40 % at 85 C and 1.08 V. Two causes were found in
+operating points at tt. The core current follows vdd by 21 % between 1.08
+and 1.32 V at -20 C, because the drain of the four-fold side and the mirror
+copy XPA both follow vdd and the core's positive feedback multiplies the
+change. At 85 C and 1.08 V the five-device stack of the unit (tail, switch,
+M1, cascode, load and load switch) no longer fits: the tail and M1 sit below
+their saturation voltages, and unit gm falls from 72 to 55 uS. The fix needs
+cascoded mirrors in the core and lower saturation voltages in the stack, and
+is left to the corner work. The row stays on the pending list.
