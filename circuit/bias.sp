@@ -9,12 +9,12 @@
 * ------------------------------------------------------------------------------
 * XMA is a copy of the unit's M1 at its current, with its source lifted by
 * XRA to the unit's tail-node voltage. XRB gives the four-fold side the same
-* lift, so V_GS(A) - V_GS(B) is still I x rbias. XRB also degenerates the
-* four-fold side when a pin capacitance shorts rbias at high frequency, so the
-* core's positive-feedback gain stays below one; the startup bench runs the
-* core with 20 pF on the pin, the most that the datasheet allows. The lifts
-* are sized for 9.3 uA, where the unit tail sits 70 mV above its saturation
-* voltage at tt.
+* lift, so V_GS(A) - V_GS(B) is still I x rbias. The lifts are sized for
+* 9.3 uA, where the unit tail sits 70 mV above its saturation voltage at tt.
+* With lifts this large the core's positive-feedback gain is near 0.86, and
+* near 1.2 where a pin capacitance shorts rbias. XRF and XCP put a 94 ns pole
+* on the mirror gate, which keeps the core stable up to about 40 pF on the pin
+* by hand analysis; the startup bench runs it with 20 pF, the most allowed.
 
 XMA   ng    ng    sa    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
 XRA   sa    vss   vss        rppd         w=1u    l=138u          $ tail-node lift, 0.33 V at 9.3 uA at tt

@@ -105,9 +105,12 @@ The top-code cutoff moves far beyond the 5 % of the specification at every
 process (drift bench, schematic, whole sign-off run): about +15 % at -20 C
 and 1.32 V, and -36 to -40 % at 85 C and 1.08 V. Two causes were found in
 operating points at tt. The core current follows vdd by 21 % between 1.08
-and 1.32 V at -20 C, because the drain of the four-fold side and the mirror
-copy XPA both follow vdd and the core's positive feedback multiplies the
-change. At 85 C and 1.08 V the five-device stack of the unit (tail, switch,
+and 1.32 V at -20 C. The drain of the four-fold side and the source-drain
+voltage of the mirror copy XPA both follow vdd, and the lifts raise the
+core's positive-feedback gain to about 0.86, which multiplies the change.
+Holding the four-fold drain at a fixed voltage in a scratch run halved the
+change. Shorter lifts lowered it to 12 to 15 %, and longer mirror devices
+barely moved it. At 85 C and 1.08 V the five-device stack of the unit (tail, switch,
 M1, cascode, load and load switch) no longer fits: the tail and M1 sit below
 their saturation voltages, and unit gm falls from 72 to 55 uS. The fix needs
 cascoded mirrors in the core and lower saturation voltages in the stack, and
