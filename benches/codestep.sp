@@ -13,7 +13,7 @@ Vsp    srcp   vcm    dc 0
 Vsn    srcn   vcm    dc 0
 
 .control
-save vdd xdut.vbn xdut.vcas xdut.xbq1.ap xdut.xbq1.an xdut.midp xdut.midn
+save vdd xdut.vbn xdut.vcas xdut.vbp xdut.xbq1.ap xdut.xbq1.an xdut.midp xdut.midn
 + xdut.xbq2.ap xdut.xbq2.an outp outn
 op
 let high = v(vdd)
@@ -34,6 +34,12 @@ meas tran vcasbefore avg xdut.vcas from = 200n to = 300n
 meas tran vcaslow min xdut.vcas from = 300n to = 1.5u
 let casdip = 1000 * (vcasbefore - vcaslow)
 echo "vcas_dip_mv = $&casdip"
+
+* vbp step, from the load gates that the new group takes off vdd
+meas tran vbpbefore avg xdut.vbp from = 200n to = 300n
+meas tran vbphigh max xdut.vbp from = 300n to = 1.5u
+let vbpstep = 1000 * (vbphigh - vbpbefore)
+echo "vbp_step_mv = $&vbpstep"
 
 * node settling
 let tolerance = 5m

@@ -57,8 +57,13 @@ made each one is named.
        charge sharing at a code step.
      - Misses code_ratio
      - One tail per unit, its gate always on vbn, steered by XM6 and XM7.
-     - Composite bench (residual gm of an idle unit at ff_hot) and the code
-       step run at ss_cold (vbn and vcas dips, node settling).
+     - Composite bench (residual gm of an idle unit at ff_hot, below 1e-20 %
+       at code 0) and the code step run at ss_cold (`make codestep`): vbn
+       dips 17 mV, so every tail stays on. vcas dips 217 mV and vbp rises
+       59 mV while the new group's cascode and load gates charge, and the
+       node common modes settle within 5 mV in 0.75 to 0.97 us. The
+       specification sets no limit on this. A decoupling capacitor on vcas
+       is left to the corner work.
    * - R5
      - The noise estimate was 1.6 to 1.9 times too low, which leaves 234 to
        251 uV against 300 uV.

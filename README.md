@@ -5,9 +5,11 @@ baseband of a wideband receiver on IHP SG13G2. A 3-bit code sets its cutoff
 from 14.5 to 40 MHz. Every transconductor is built from eleven identical unit
 cells, and a code only steers each unit's tail current between its main pair
 and an identical dummy pair, so the capacitance at every integrating node
-stays the same at every code and the response shape holds. The circuit runs
+stays the same at every code and the response shape holds. It is specified
 from 1.08 to 1.32 V between -20 and 85 C, and a test mode puts either biquad's
-output on a pad through 3.3 V PMOS followers.
+output on a pad through 3.3 V PMOS followers. At typical conditions every
+built row is met. The cutoff drift over supply and temperature is not met yet
+(section 2).
 
 ## 1. Block diagram
 
@@ -37,10 +39,43 @@ from `signoff run signoff/foygm.toml` (or the `signoff sim` command in the
 last column, which runs the same bench). Rows not met at every corner are
 listed, with their figures, in signoff/pending.
 
-RESULTS_TABLE
+| row | figure | limit | tt | every corner | source | command |
+|---|---|---|---|---|---|---|
+| code_ratio | ac.ratio_error_pct | -2 to 2 % | 0.61 | -1.02 to 0.75 | schematic | `signoff sim signoff/foygm.toml ac --corner tt --samples 0` |
+| code_ratio_mismatch | ac.ratio_error_pct, 30 samples | -3 to 3 % | 1.23 | tt only | schematic | `signoff sim signoff/foygm.toml ac --corner tt` |
+| peaking | ac.peaking_db | at most 0.3 dB | 0.0033 | 0.0033 | schematic | as code_ratio |
+| function_typical | ac.f3db_top_mhz | 38.8 to 41.2 MHz | 40.05 | tt only | schematic | as code_ratio |
+| f3db_absolute (stretch) | ac.f3db_top_mhz | 36 to 44 MHz | 40.05 | 34.38 to 42.57, missed | schematic | as code_ratio |
+| drift | drift.f3db_drift_pct | -5 to 5 % | -40.0 to 15.3, missed | -40.4 to 17.0, missed | schematic | `signoff sim signoff/foygm.toml drift --corner tt` |
+| thd | thd.thd_dbc | at most -36 dBc | -39.9 | -37.6 | schematic | `signoff sim signoff/foygm.toml thd --corner tt` |
+| thd_stretch (stretch) | thd.thd_dbc | at most -40 dBc | -39.9, missed | -37.6, missed | schematic | as thd |
+| function | thd.gain_db | -1.0 to 0.5 dB | -0.45 | -0.82 | schematic | as thd |
+| noise | noise.output_uvrms | at most 300 uV | 210.6 | 238.6 | schematic | `signoff sim signoff/foygm.toml noise --corner tt` |
+| power | power.vdd_mw | at most 2.5 mW | 2.330 | tt only | schematic | `signoff sim signoff/foygm.toml power --corner tt` |
+| pad_gain | testmode.pad_gain_db | -1.5 to 0 dB | -0.079 | -0.084 | schematic | `signoff sim signoff/foygm.toml testmode --corner tt` |
+| pad_flatness | testmode.pad_flatness_db | at most 0.5 dB | 0.231 | 0.260 | schematic | as pad_gain |
+| testmode_filter | testmode.filter_change_db | at most 0.1 dB | 0.051 | 0.051 | schematic | as pad_gain |
+| cmfb_stability | cmfb_loop.phase_margin_deg | at least 60 deg | 88.5 | 88.5 | schematic | `signoff sim signoff/foygm.toml cmfb_loop --corner tt` |
+| startup | startup.settle_us | at most 5 us | 3.10 | 4.32 | schematic | `signoff sim signoff/foygm.toml startup --corner tt` |
+| model_agreement | model.f3db_error_pct | -3 to 3 % | not built | | | |
+| sequencer_bench, sequencer_reset | sequencer | 0 | not built | | | |
+| flow_setup, flow_hold, flow_routing | flow | 0 | not built | | | |
 
-The response at tt, from `make filter`, is drawn in doc/response_tt.png,
-which scripts/response.py generates from the ac bench.
+Two rows are the project's own, from the second review of the plan.
+
+| row | figure | limit | tt | every corner | source | command |
+|---|---|---|---|---|---|---|
+| ibuf_below_vdd | testmode.ibuf_headroom_mv | at least 0 mV | 750 | 700 | schematic | as pad_gain |
+| rbias_pin_ripple | startup.ripple_pct | at most 1 % | 0.00001 | 0.0003 | schematic | as startup |
+
+All figures come from one whole run, `signoff run signoff/foygm.toml`, of the
+schematic at rbias = 11.4 kohm; it took 28.5 minutes on 8 cores. "every
+corner" is the worst over tt, ss_cold and ff_hot, and for drift over 1.08 and
+1.32 V and -20 and 85 C at each of them.
+
+doc/response_tt.png shows the response at every code at tt. It is generated
+by scripts/response.py from the ac bench of the whole run above, and
+`make filter` draws it again from a new run.
 
 ## 3. Use
 
@@ -73,13 +108,37 @@ The table lists the pins of foygm.
 | code0, code1, code2 | cutoff code, 0 (14.5 MHz) to 7 (40 MHz) |
 | test_en, mux_sel | test mode, and the biquad put on the pads (0 for biquad 1) |
 | padp, padn | test outputs, 2 pF per side on the bench |
-| rbias | external resistor to vss, RBIAS_VALUE, 0.1 %, at most 20 pF on the pin |
+| rbias | external resistor to vss, 11.4 kohm, 0.1 %, at most 20 pF on the pin |
 | vdd, vddio, vss | 1.2 V core supply, 3.3 V pad supply, ground |
 
 The benches drive the input through 1 kohm per side and the control pins
 through 1 kohm with 1 ns edges.
 
-## 5. Documents
+## 5. Blocks
+
+Each leaf block is one SPICE file in circuit/. The table gives their ports.
+
+| cell | ports |
+|---|---|
+| gm_composite | inp inn outp outn vbn vbp vcas vcmfb sel1 sel1b sel2 sel2b sel4 sel4b vdd vss |
+| cmfb_detector | outp outn vdet vbn vdd vss |
+| cmfb_servo | vdet vcm vcmfb vbn vdd vss |
+| bias | rbias vbn vbp vcas vcm ibuf vdd vss |
+| code_driver | code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b mxa mxab mxb mxbb ten tenb vdd vss |
+| test_mux | ap an bp bn mxa mxab mxb mxbb outp outn vdd vss |
+| test_buffer | inp inn padp padn ten tenb ibuf vddio vdd vss |
+
+The unit cell needs a cascode to reach a gain of 60 at tt, so gm_composite and
+bias carry one more net than the plan gave them, vcas, the cascode gate bias
+from bias. biquad passes it on. Besides its main pair, dummy pair, steered
+tail and switched loads, each unit holds cascodes on both pairs, a 15 fF
+cap_cmim from each input to the opposite cascode source (the phase advance
+that cancels the lag of M1 and its cascode), pull-ups that hold the idle
+pair's drains at vdd, and switches that put the idle unit's cascode gate on
+vss and its load gates on vdd. doc/failures.rst tells why each was added.
+ibuf is a current sink from test_buffer into bias, and always stays below vdd.
+
+## 6. Documents
 
 doc/design_review.rst holds the review table of the plan, and
 doc/failures.rst each design failure met on the way, with its cause and fix.
