@@ -6,7 +6,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 CONFIG  := signoff/foygm.toml
 
-.PHONY: setup test filter composite codestep signoff clean
+.PHONY: setup test filter composite codestep cmstep signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -44,6 +44,11 @@ composite: setup
 
 codestep: setup
 	signoff sim $(CONFIG) codestep --corner ss_cold
+
+cmstep: setup
+	signoff sim $(CONFIG) cmstep --corner tt
+	signoff sim $(CONFIG) cmstep --corner ss_cold
+	signoff sim $(CONFIG) cmstep --corner ff_hot
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -30,9 +30,11 @@ made each one is named.
        kohm at ss_cold and 3.9 kohm at ff_hot (operating points of the
        whole filter), against a budget of about 4 kohm.
      - Bench cmfb_loop, all four loops at codes 0 and 7 at every corner,
-       printing the phase margin and the settled common-mode error from the
-       operating point. The common-mode step transient is not built yet
-       and is on the pending list.
+       printing the phase margin (88 to 116 degrees) and the settled
+       common-mode error from the operating point (-32 to 6 mV, so the
+       30 mV budget is missed by 2 mV at ss_cold). The common-mode step run
+       (`make cmstep`) steps the input common mode by 100 mV. At tt every
+       node stays within 33 mV of vcm and settles within 17 mV.
    * - R2
      - At gm/ID of 11 the third harmonic of eight composites adds up to
        about -32 dBc at tt and -28 dBc at ss_cold.
@@ -40,9 +42,11 @@ made each one is named.
      - M1 is 1 um by 1 um at 9.5 uA. gm/ID is 7.6 at tt. At ss_cold
        (-20 C) it is 9.9, above the 8.5 aimed at, because the constant-gm
        core lowers the current more than planned.
-     - Bench thd at codes 0 and 7 at every corner, and the single-pair HD3
-       of the composite bench. The ff, -20 C, 1.32 V crossing run has not
-       been made.
+     - Bench thd at codes 0 and 7 at every corner (worst -37.6 dBc at
+       ss_cold), and the single-pair HD3 of the composite bench (-44.3 dBc
+       at tt). The ff, -20 C, 1.32 V crossing gave -38.0 dBc
+       (`signoff sim signoff/foygm.toml thd --corner ff_hot --at temp=-20`,
+       schematic).
    * - R3
      - A load switch on the output side adds its channel to the node only
        while the unit is on, so code 0 lies 1 to 2.3 % above its ratio.

@@ -87,9 +87,11 @@ make filter    # whole filter at tt: response table, plot and the figures of ac,
 make test      # tests of the measurement scripts
 ```
 
-`make composite` characterises one composite at tt and ff_hot, and
-`make codestep` steps the code from 3 to 4 at ss_cold. `make signoff` runs
-the whole sign-off, as CI does.
+`make composite` characterises one composite at tt and ff_hot,
+`make codestep` steps the code from 3 to 4 at ss_cold, and `make cmstep`
+steps the input common mode by 100 mV at each corner. These benches carry no
+row, so the sign-off does not run them. `make signoff` runs the whole
+sign-off, as CI does.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. Its last line is the verdict, and
