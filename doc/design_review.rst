@@ -80,7 +80,7 @@ made each one is named.
        35.6 MHz.
      - Margin at risk
      - NMOS cascodes, and capacitors sized from the lossy node equations
-       with A = 62 measured at tt. A is 60 to 65 at tt and 80 to 90 at
+       with A = 62 measured at tt. A is 60 to 65 at tt and 79 to 88 at
        ss_cold but 29 to 31 at ff_hot, where the loads' gds doubles. This
        part is still open and is on the pending list.
      - Composite bench (G / go at each code) and benches ac and thd.
