@@ -176,6 +176,7 @@ def write_deck(folder, header, netlist):
         top = probed_top(handle.read())
     with open(os.path.join(ROOT, "benches", "fixture.sp")) as handle:
         fixture = strip_includes(handle.read())
+    rbias = os.path.join(ROOT, "benches", "rbias.sp")
 
     with open(os.path.join(folder, "biquad_probed.sp"), "w") as handle:
         handle.write(biquad + "\n")
@@ -187,6 +188,7 @@ def write_deck(folder, header, netlist):
         f".include {header}",
         f".include {netlist}",
         ".include foygm_probed.sp",
+        f".include {rbias}",
         fixture,
         "Vsp    srcp   vcm    dc 0",
         "Vsn    srcn   vcm    dc 0",

@@ -9,7 +9,7 @@
 .include ../circuit/gm_composite.sp
 .include ../circuit/bias.sp
 
-.param rext=11.4k
+.include rbias.sp
 
 Vdd    vdd    0      {vdd}
 Rbias  rbias  0      {rext}

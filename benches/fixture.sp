@@ -6,7 +6,7 @@
 
 .include ../circuit/foygm.sp
 
-.param rext=11.4k
+.include rbias.sp
 
 * supplies, flat; the startup bench replaces the pwl with a ramp
 Vdd    vdd    0      dc {vdd}   pwl(0 {vdd} 1 {vdd})

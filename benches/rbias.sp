@@ -1,0 +1,6 @@
+* ==============================================================================
+* rbias.sp    value of the external bias resistor
+* ==============================================================================
+* Chosen once in design so that the top code sits at 40 MHz at tt.
+
+.param rext=11.4k
