@@ -30,9 +30,9 @@ made each one is named.
        kohm at ss_cold and 3.9 kohm at ff_hot (operating points of the
        whole filter), against a budget of about 4 kohm.
      - Bench cmfb_loop, all four loops at codes 0 and 7 at every corner,
-       printing the phase margin (88 to 116 degrees) and the settled
-       common-mode error from the operating point (-32 to 6 mV, so the
-       30 mV budget is missed by 2 mV at ss_cold). The common-mode step run
+       printing the phase margin (88 to 116 degrees in the whole sign-off
+       run) and the settled common-mode error from the operating point
+       (-32 to 6 mV, so the 30 mV budget is missed by 2 mV at ss_cold). The common-mode step run
        (`make cmstep`) steps the input common mode by 100 mV. At tt every
        node stays within 33 mV of vcm and settles within 17 mV.
    * - R2
@@ -41,10 +41,11 @@ made each one is named.
      - Misses thd
      - M1 is 1 um by 1 um at 9.5 uA. gm/ID is 7.6 at tt. At ss_cold
        (-20 C) it is 9.9, above the 8.5 aimed at, because the constant-gm
-       core lowers the current more than planned.
+       core lowers the current more than planned (operating points of the
+       whole filter).
      - Bench thd at codes 0 and 7 at every corner (worst -37.6 dBc at
-       ss_cold), and the single-pair HD3 of the composite bench (-44.3 dBc
-       at tt). The ff, -20 C, 1.32 V crossing gave -38.0 dBc
+       ss_cold in the whole sign-off run), and the single-pair HD3 of the
+       composite bench (-44.3 dBc at tt). The ff, -20 C, 1.32 V crossing gave -38.0 dBc
        (`signoff sim signoff/foygm.toml thd --corner ff_hot --at temp=-20`,
        schematic).
    * - R3
@@ -90,7 +91,7 @@ made each one is named.
      - Margin at risk
      - Transmission gates at the follower gates, so the route belongs to
        the filter node in both modes.
-     - Bench testmode at every corner (filter change 0.045 dB at tt).
+     - Bench testmode at every corner (filter change 0.051 dB at tt, whole sign-off run).
 
 2. Second review of the plan
 ============================
