@@ -115,3 +115,12 @@ M1, cascode, load and load switch) no longer fits: the tail and M1 sit below
 their saturation voltages, and unit gm falls from 72 to 55 uS. The fix needs
 cascoded mirrors in the core and lower saturation voltages in the stack, and
 is left to the corner work. The row stays on the pending list.
+
+13. Capacitors sized for the ideal bias
+---------------------------------------
+
+The cap_cmim sides sized for A = 95 and the ideal bias put the top code at
+38.5 MHz with the real bias, where A is about 62 (ac bench at tt,
+schematic). The sides were sized again from the lossy equations with A = 62.
+Runs at targets of 40.8 and 41.6 MHz bracketed 40 MHz, and the target of
+40.95 MHz gave 40.05 MHz.
