@@ -51,7 +51,7 @@ XC3   inp   dd4   cap_cmim w=3.1u  l=3.1u
 XC4   inn   dd3   cap_cmim w=3.1u  l=3.1u
 
 * steered tail
-XM5   tail  vbn   vss   vss  sg13_lv_nmos w=4u    l=2u    ng=2   $ 19 uA, gate never leaves vbn
+XM5   tail  vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=4   $ 19 uA, wide for a low V_DS,sat, gate never leaves vbn
 XM6   tailm sel   tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ 20 mV at 19 uA
 XM7   taild selb  tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
@@ -67,10 +67,10 @@ XM26  lgc   sel   vcmfb vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XM27  lgc   sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * loads, seven fixed fingers and one on vcmfb per side
-XM9   outp  lgf   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1   $ 87.5% of 9.5 uA, saturated at ss_cold
-XM10  outp  lgc   src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1   $ 12.5%, mirrors the servo diode
-XM11  outn  lgf   src   vdd  sg13_lv_pmos w=7u    l=2u    ng=1
-XM12  outn  lgc   src   vdd  sg13_lv_pmos w=1u    l=2u    ng=1
+XM9   outp  lgf   src   vdd  sg13_lv_pmos w=14u   l=2u    ng=2   $ 87.5% of a side, wide for V_SD,sat at 85 C and 1.08 V
+XM10  outp  lgc   src   vdd  sg13_lv_pmos w=2u    l=2u    ng=1   $ 12.5%, mirrors the servo diode
+XM11  outn  lgf   src   vdd  sg13_lv_pmos w=14u   l=2u    ng=2
+XM12  outn  lgc   src   vdd  sg13_lv_pmos w=2u    l=2u    ng=1
 
 .ends gm_unit
 

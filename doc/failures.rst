@@ -124,3 +124,36 @@ The cap_cmim sides sized for A = 95 and the ideal bias put the top code at
 schematic). The sides were sized again from the lossy equations with A = 62.
 Runs at targets of 40.8 and 41.6 MHz bracketed 40 MHz, and the target of
 40.95 MHz gave 40.05 MHz.
+
+14. Transconductance lock at 85 C (drift, not fixed)
+----------------------------------------------------
+
+A bias that locks the transconductance of a replica unit to the bench
+resistor was tried in place of the K = 4 core. The replica unit (tail,
+switch, M1 pair and cascodes) had its gates 80 mV apart, set by a current
+from a resistor to vdd through one rppd, and its differential current was
+mirrored onto a node where a pin follower sank the pin current. A PMOS-input
+amplifier held the pin at twice the replica offset, set by the same current
+through two matched rppd, so the lock holds gm of M1 at 2 / rbias. Operating
+points of the bias with one unit (scratch decks at every process, -20 to
+85 C and 1.08 to 1.32 V, schematic) showed three versions.
+
+* PMOS mirror as a plain diode: the diode's V_SG left the replica's cascodes
+  in triode at 1.08 V, and the lock settled near 28 uA at tt with unit gm
+  84 uS against 71 uS.
+* Mirror gate shifted 0.15 V below its drain, with the same shift on the
+  driver side: from -20 to 27 C the unit gm held at 69 to 72 uS at tt and ss
+  over the whole supply range (74 to 79 uS at ff). At 85 C every process
+  fell into a second equilibrium at 2 to 5 times the tail current, with the
+  tail and the replica's M1 in triode. vcm came from a diode that carries
+  the lock current, so it rose with current and pinched M1, whose falling gm
+  asked for more current.
+* vcm fed from the start-up leg and vcas set a fixed step above vcm: the
+  step came out at 75 mV instead of 320 mV, M1 sat in triode at every point,
+  and the lock ran to 40 to 80 uA.
+
+The runs point to the headroom of the replica at 85 C and 1.08 V rather
+than to the lock itself. A fix needs vcm and vcas that follow the tail's own saturation
+voltage without rising with the lock current, and a clamp on the lock
+current during start-up. The filter keeps the K = 4 core, and the drift row
+stays on the pending list with the figure of note 12.
