@@ -1,0 +1,68 @@
+* foygm biasgm: unit transconductance from the bias block
+* ==============================================================================
+* biasgm.sp    unit gm over supply and temperature
+* ==============================================================================
+* The bias block with the external resistor biases one unit at code on, with
+* its outputs held at vcm through 0 V sources so that the output current is
+* read directly. vcmfb sits on vbp, the balanced state. The run's own supply
+* and temperature come first, then the same process at 1.2 V and 27 C.
+
+.include ../circuit/gm_composite.sp
+.include ../circuit/bias.sp
+
+.include rbias.sp
+
+* supply and external resistor, as in the fixture
+Vdd    vdd    0      {vdd}
+Rbias  rbias  0      {rext}
+Cpin   rbias  0      1f
+
+XBIAS  rbias vbn vbp vcas vcm ibuf vdd 0 bias
+Vibuf  vdd    ibuf   0
+
+* bias-line loads
+* The other 87 units of the filter load the lines with their gates (PSP cgg at
+* code 7, tt): 60 fF of tail on vbn, 225 fF of loads on vbp and 13 fF of
+* cascodes on vcas for each unit. The wire loads of the top level come on top,
+* and vcm carries its wire and the servo gates.
+Cvbn   vbn    0      5.5p
+Cvbp   vbp    0      20p
+Cvcas  vcas   0      1.4p
+Cvcm   vcm    0      0.2p
+
+* unit, on
+Vip    inp    vcm    dc 0 ac 0.5
+Vin    inn    vcm    dc 0 ac 0.5 180
+Vop    outp   vcm    0
+Von    outn   vcm    0
+XUNIT  inp inn outp outn vbn vbp vcas vbp vdd 0 vdd 0 gm_unit
+
+.control
+save vdd vbn vbp vcas vcm vop#branch von#branch
+let gm = vector(2)
+
+* run condition
+op
+echo "run condition: vdd $&v(vdd) V, vbn $&v(vbn) V, vbp $&v(vbp) V, vcas $&v(vcas) V, vcm $&v(vcm) V"
+ac lin 1 1meg 1meg
+let response = i(vop) - i(von)
+let gm[0] = real(response)
+destroy all
+
+* reference, 1.2 V and 27 C
+alter vdd dc = 1.2
+option temp = 27
+op
+echo "reference: vdd $&v(vdd) V, vbn $&v(vbn) V, vbp $&v(vbp) V, vcas $&v(vcas) V, vcm $&v(vcm) V"
+ac lin 1 1meg 1meg
+let response = i(vop) - i(von)
+let gm[1] = real(response)
+destroy all
+
+let here = 1e6 * gm[0]
+let reference = 1e6 * gm[1]
+let change = 100 * (gm[0] / gm[1] - 1)
+echo "unit_gm_us = $&here"
+echo "unit_gm_ref_us = $&reference"
+echo "unit_gm_change_pct = $&change"
+.endc
