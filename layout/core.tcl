@@ -1,0 +1,515 @@
+# ==============================================================================
+# core.tcl    drawn core, gm_composite and cmfb_detector
+# ==============================================================================
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# ------------------------------------------------------------------------------
+# Device sizes (total W, L, fingers), as in the schematics
+# ------------------------------------------------------------------------------
+
+array set size {
+    M1      {1    1     1}
+    M13     {2    0.5   1}
+    M21     {1    0.13  1}
+    M22     {0.5  0.13  1}
+    M17     {0.5  0.13  1}
+    M5      {4    2     2}
+    M6      {2    0.13  1}
+    M8      {6    0.13  2}
+    M24     {0.5  0.13  1}
+    M9      {7    2     1}
+    M10     {1    2     1}
+    C1      {3.1  3.1}
+    D1      {2    1     1}
+    D3      {1    2     1}
+}
+
+# copies of the rows above
+foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
+                   M18 M17 M19 M17 M20 M17 M7 M6 M25 M24 M26 M24 M27 M24
+                   M11 M9 M12 M10 D2 D1} {
+    set size($copy) $size($of)
+}
+
+# ------------------------------------------------------------------------------
+# Grid and drawing helpers
+# ------------------------------------------------------------------------------
+
+set pitch       0.6     ;# metal3 track pitch
+set track_width 0.3
+set out_dir     [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+proc snap {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+               [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2) - 0.1}] [expr {$y - $h}] [expr {max($x1,$x2) + 0.1}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - 0.15}] [expr {$x + $h}] [expr {max($y1,$y2) + 0.15}]
+}
+
+# One cut between metal n and n+1, with end caps along y
+proc via {n x y} {
+    set upper [expr {$n + 1}]
+    set half [expr {$n == 1 ? 0.11 : 0.1}]
+    rect metal$n [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
+    rect metal$upper [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# An isolated metal inside a stack is drawn 0.2 x 0.72, to reach the
+# 0.144 um2 minimum area without widening it.
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        rect metal$n [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    }
+}
+
+# vertical metal4 line between two points, with a stack at each end
+proc drop {x y1 from1 y2 from2} {
+    stack $x $y1 $from1 4
+    stack $x $y2 $from2 4
+    vwire metal4 $x $y1 $y2
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Devices from the kit's generators
+# ------------------------------------------------------------------------------
+# A device is placed with its gate contact row at y (gate) and its centre at x.
+# pin(NAME,T) holds the centre of terminal T (D0 S1 D2 ... and G) in the cell.
+
+array set info {}
+
+proc child_info {def} {
+    global info edit_cell
+    if {[info exists info($def)]} { return $info($def) }
+    load $def
+    select top cell
+    set result [list bbox [box values]]
+    foreach name {D S G D0 S1 G0 G1} {
+        if {![catch {findlabel $name}]} {
+            set b [box values]
+            lappend result $name [lrange $b 0 1]
+        }
+    }
+    load $edit_cell
+    set info($def) $result
+    return $result
+}
+
+proc device {name type key x y {gate_side bottom}} {
+    global size pin
+    lassign $size($key) total length fingers
+    set params [dict merge [sg13g2::${type}_defaults] \
+        [list w [expr {$total / double($fingers)}] l $length nf $fingers]]
+    # Narrow fingers put the generator's gate via too near the drain pad, so
+    # their gates leave on metal1.
+    if {$total / double($fingers) < 1} {
+        dict set params viagate 0
+    }
+    if {$gate_side eq "top"} {
+        dict set params topc 1
+        dict set params botc 0
+    } else {
+        dict set params topc 0
+        dict set params botc 1
+    }
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$params
+    set def [instance list celldef $name]
+    set child [child_info $def]
+    lassign [dict get $child bbox] llx lly
+    if {$fingers == 1} {
+        set gate [dict get $child G]
+        set sd   [list D [dict get $child D] S [dict get $child S]]
+    } else {
+        set gate [dict get $child G0]
+        lassign [dict get $child D0] d0x d0y
+        lassign [dict get $child S1] s1x s1y
+        set sd [list]
+        set step [expr {$s1x - $d0x}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set t [expr {$k % 2 ? "S" : "D"}]
+            lappend sd $t$k [list [expr {$d0x + $k * $step}] $d0y]
+        }
+    }
+    # origin of the child in the cell
+    set ox $x
+    set oy [expr {$y - [lindex $gate 1]}]
+    select cell $name
+    move to [snap [expr {$ox + $llx}]] [snap [expr {$oy + $lly}]]
+    select clear
+    foreach {t xy} $sd {
+        set pin($name,$t) [list [expr {$ox + [lindex $xy 0]}] [expr {$oy + [lindex $xy 1]}]]
+    }
+    set pin($name,G) [list [expr {$ox + [lindex $gate 0]}] $y]
+    set pin($name,m1gate) [expr {$total / double($fingers) < 1}]
+    set pin($name,side) [expr {$gate_side eq "top" ? 1 : -1}]
+    if {$fingers > 1} {
+        # metal2 bar over the gate contacts of all fingers, and metal1 between
+        # them, where close fingers leave a notch
+        lassign [dict get $child G1] g1x
+        set step [expr {$g1x - [lindex $gate 0]}]
+        set a [expr {$gate_side eq "top" ? 1 : -1}]
+        set g0 [expr {$ox + [lindex $gate 0]}]
+        set g1 [expr {$g0 + ($fingers - 1) * $step}]
+        hwire metal2 [expr {$y + $a * 0.16}] $g0 $g1
+        rect metal1 [expr {$g0 - 0.15}] [expr {$y - 0.105}] [expr {$g1 + 0.15}] [expr {$y + 0.105}]
+    }
+}
+
+proc px {name t} { global pin; return [lindex $pin($name,$t) 0] }
+proc py {name t} { global pin; return [lindex $pin($name,$t) 1] }
+
+# Direction from the channel towards a terminal's own gate row, +1 or -1
+# metal2 pad of a source or drain, lengthened away from the gate to reach
+# the minimum area
+proc sd_pad {name t} {
+    set x [px $name $t]
+    set y [py $name $t]
+    set a [expr {-$::pin($name,side)}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $a * 0.22}] [expr {$x + 0.1}] [expr {$y + $a * 0.5}]
+}
+
+# source or drain to a metal3 track: stack on the pad, metal4 line
+proc sd_to {name t y_track} {
+    sd_pad $name $t
+    drop [px $name $t] [py $name $t] 2 $y_track 3
+}
+
+# gate to a metal3 track; a jog just outside the gate pad row moves the
+# stack clear of the source and drain lines of a short device
+proc gate_to {name y_track {jog 0}} {
+    set x [px $name G]
+    set y [py $name G]
+    set a $::pin($name,side)
+    set layer [expr {$::pin($name,m1gate) ? 1 : 2}]
+    if {$jog != 0} {
+        set y [expr {$y + $a * 0.16}]
+        hwire metal$layer $y $x [expr {$x + $jog}]
+        set x [expr {$x + $jog}]
+    } else {
+        rect metal$layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $a * 0.6}]
+    }
+    drop $x $y $layer $y_track 3
+}
+
+proc track {y x1 x2} {
+    global track_width
+    hwire metal3 $y $x1 $x2 $track_width
+}
+
+# ------------------------------------------------------------------------------
+# Unit cell
+# ------------------------------------------------------------------------------
+
+proc draw_unit {} {
+    global size pitch pin unit_width unit_height bus_y
+
+    global edit_cell
+    set edit_cell gm_unit
+    cellname create gm_unit
+    load gm_unit
+    units microns
+    set jog 0.75
+
+    # device widths that set the rows
+    set w_tail  [expr {max([lindex $size(M5) 0] / double([lindex $size(M5) 2]), [lindex $size(M6) 0])}]
+    set w_in    [lindex $size(M1) 0]
+    set w_cas   [lindex $size(M13) 0]
+    set w_pmos  0
+    foreach key {M9 M10 M8 M17 M21 M24} {
+        lassign $size($key) total length fingers
+        set w_pmos [expr {max($w_pmos, $total / double($fingers))}]
+    }
+
+    # row heights, bottom to top
+    set y_vss       0.4
+    set y_tail_gate [expr {1.3 + $w_tail + 0.6}]
+    set lower_names {vss tail vbn sel_l selb_l tailm taild inn inp}
+    set y0          [expr {$y_tail_gate + 1.0}]
+    foreach net $lower_names {
+        set lower($net) $y0
+        set y0 [expr {$y0 + $pitch}]
+    }
+    set y_in_gate   [expr {$y0 + 0.8}]
+    set y_cas_gate  [expr {$y_in_gate + 0.55 + $w_in + $w_cas + 1.6}]
+    set upper_names {vss vdd vbp vcmfb vcas cg selb sel lgc lgf outn outp}
+    set y0          [expr {$y_cas_gate + 0.9}]
+    foreach net $upper_names {
+        set upper($net) $y0
+        set y0 [expr {$y0 + $pitch}]
+    }
+    set y_pmos_gate [expr {$y0 + 0.8}]
+    set y_src       [expr {$y_pmos_gate + 0.55 + $w_pmos + 0.9}]
+    set y_vdd       [expr {$y_src + 0.9}]
+    set top_names   {vss sel1 sel1b sel2 sel2b sel4 sel4b}
+    set y0          [expr {$y_vdd + 1.0}]
+    foreach net $top_names {
+        set top($net) $y0
+        set y0 [expr {$y0 + $pitch}]
+    }
+    set unit_height [expr {$y0 + 0.1}]
+
+    # left zone: select stubs, vss and vdd straps
+    set x_sel  0.45
+    set x_selb 0.95
+    set x_vss  1.45
+    set x_vdd  1.95
+
+    # ---- input row: end dummies and the interleaved pairs ----
+    set in_pitch [expr {[lindex $size(M1) 1] + 1.7}]
+    set x0 3.0
+    set k 0
+    foreach name {XD1 XM1 XM3 XM4 XM2 XD2} key {MD M1 M3 M4 M2 MD} {
+        device $name sg13_lv_nmos $key [expr {$x0 + $k * $in_pitch}] $y_in_gate bottom
+        incr k
+    }
+    set x_in_centre [expr {$x0 + 2.5 * $in_pitch}]
+
+    # ---- cascode row, each source over its pair drain ----
+    foreach name {XM13 XM15 XM16 XM14} below {XM1 XM3 XM4 XM2} key {M13 M15 M16 M14} {
+        set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
+        device $name sg13_lv_nmos $key [expr {[px $below D] - $half}] $y_cas_gate top
+    }
+    set x [expr {[px XM14 S] + 1.4}]
+    foreach name {XM22 XM24 XM26} key {M22 M24 M26} {
+        device $name sg13_lv_nmos $key $x $y_cas_gate top
+        set x [expr {$x + 1.8}]
+    }
+    set x_switch_end $x
+
+    # ---- tail row ----
+    set half5 [expr {[lindex $size(M5) 2] * ([lindex $size(M5) 1] + 0.38) / 2.0}]
+    device XM5 sg13_lv_nmos M5 $x_in_centre $y_tail_gate top
+    device XM6 sg13_lv_nmos M6 [expr {$x_in_centre - $half5 - 1.7}] $y_tail_gate top
+    device XM7 sg13_lv_nmos M7 [expr {$x_in_centre + $half5 + 1.2}] $y_tail_gate top
+
+    # ---- pmos row: clamps over the drain columns, then switches and loads ----
+    foreach name {XM17 XM19 XM20 XM18} column {XM1 XM3 XM4 XM2} key {M17 M19 M20 M18} {
+        set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
+        device $name sg13_lv_pmos $key [expr {[px $column D] + $half}] $y_pmos_gate bottom
+    }
+    set x [expr {max($x_switch_end, [px XM18 S]) + 1.0}]
+    foreach name {XM21 XM25 XM27} key {M21 M25 M27} {
+        device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
+        set x [expr {$x + 1.8}]
+    }
+    set half8 [expr {[lindex $size(M8) 2] * ([lindex $size(M8) 1] + 0.38) / 2.0}]
+    set x [expr {$x + $half8 - 0.4}]
+    device XM8 sg13_lv_pmos M8 $x $y_pmos_gate bottom
+    set x [expr {$x + $half8 + 0.5}]
+    foreach name {XM10 XM9 XM11 XM12} key {M10 M9 M11 M12} {
+        set half [expr {([lindex $size($key) 1] + 0.38) / 2.0 + 0.34}]
+        set x [expr {$x + $half}]
+        device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
+        set x [expr {$x + $half + 0.6}]
+    }
+    set unit_width [snap [expr {$x + 0.3}]]
+
+    # ---- rails and taps ----
+    rect metal1 0 [expr {$y_vss - 0.4}] $unit_width [expr {$y_vss + 0.4}]
+    rect psd 0.3 [expr {$y_vss - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vss + 0.2}]
+    rect psc 0.4 [expr {$y_vss - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vss + 0.08}]
+    rect metal1 0 [expr {$y_vdd - 0.4}] $unit_width [expr {$y_vdd + 0.4}]
+    rect nsd 0.3 [expr {$y_vdd - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vdd + 0.2}]
+    rect nsc 0.4 [expr {$y_vdd - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vdd + 0.08}]
+    rect nwell 0 [expr {$y_pmos_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
+
+    # ---- buses across the unit ----
+    foreach net {inp inn vbn} { track $lower($net) 0 $unit_width }
+    foreach net {vss vdd vbp vcmfb vcas outn outp} { track $upper($net) 0 $unit_width }
+    foreach net $top_names { track $top($net) 0 $unit_width }
+    # lower vss track is local
+    track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
+
+    # ---- left zone straps ----
+    foreach y [list $lower(vss) $upper(vss) $top(vss)] { stack $x_vss $y 3 4 }
+    drop $x_vss $y_vss 1 $top(vss) 3
+    drop $x_vdd $upper(vdd) 3 $y_vdd 1
+    stack $x_sel  $lower(sel_l) 3 4
+    stack $x_sel  $upper(sel) 3 4
+    vwire metal4 $x_sel $lower(sel_l) $top(sel4b)
+    stack $x_selb $lower(selb_l) 3 4
+    stack $x_selb $upper(selb) 3 4
+    vwire metal4 $x_selb $lower(selb_l) $top(sel4b)
+
+    # ---- tail row wiring ----
+    sd_to XM5 S1 $lower(tail)
+    drop [px XM5 D0] [py XM5 D0] 2 $y_vss 1
+    drop [px XM5 D2] [py XM5 D2] 2 $y_vss 1
+    gate_to XM5 $lower(vbn) [expr {[lindex $size(M5) 1] + 0.38}]
+    sd_to XM6 D $lower(tailm)
+    sd_to XM6 S $lower(tail)
+    gate_to XM6 $lower(sel_l) $jog
+    sd_to XM7 D $lower(taild)
+    sd_to XM7 S $lower(tail)
+    gate_to XM7 $lower(selb_l) $jog
+    track $lower(tail)   [px XM6 S] [px XM7 S]
+    track $lower(sel_l)  $x_sel [expr {[px XM6 G] + $jog}]
+    track $lower(selb_l) $x_selb [expr {[px XM7 G] + $jog}]
+
+    # ---- input row wiring ----
+    foreach name {XD1 XD2} {
+        sd_to $name D $lower(vss)
+        sd_to $name S $lower(vss)
+        gate_to $name $lower(vss)
+    }
+    sd_to XM1 S $lower(tailm)
+    sd_to XM2 S $lower(tailm)
+    sd_to XM3 S $lower(taild)
+    sd_to XM4 S $lower(taild)
+    gate_to XM1 $lower(inp)
+    gate_to XM3 $lower(inp)
+    gate_to XM4 $lower(inn)
+    gate_to XM2 $lower(inn)
+    track $lower(tailm) [px XM6 D] [px XM2 S]
+    track $lower(taild) [px XM3 S] [px XM7 D]
+
+    # ---- drain columns: pair drain, cascode source, clamp drain ----
+    foreach pair {XM1 XM3 XM4 XM2} cascode {XM13 XM15 XM16 XM14} clamp {XM17 XM19 XM20 XM18} {
+        set x [px $pair D]
+        foreach {name t} [list $pair D $cascode S $clamp D] { sd_pad $name $t }
+        stack $x [py $pair D] 2 4
+        stack $x [py $cascode S] 2 4
+        stack $x [py $clamp D] 2 4
+        vwire metal4 $x [py $pair D] [py $clamp D]
+    }
+
+    # ---- cascode row wiring ----
+    sd_to XM13 D $upper(outn)
+    sd_to XM14 D $upper(outp)
+    sd_to XM15 D $upper(vdd)
+    sd_to XM16 D $upper(vdd)
+    gate_to XM13 $upper(cg)
+    gate_to XM14 $upper(cg)
+    gate_to XM15 $upper(vcas)
+    gate_to XM16 $upper(vcas)
+    sd_to XM22 D $upper(cg)
+    sd_to XM22 S $upper(vss)
+    gate_to XM22 $upper(selb) $jog
+    sd_to XM24 D $upper(lgf)
+    sd_to XM24 S $upper(vbp)
+    gate_to XM24 $upper(sel) $jog
+    sd_to XM26 D $upper(lgc)
+    sd_to XM26 S $upper(vcmfb)
+    gate_to XM26 $upper(sel) $jog
+
+    # ---- pmos row wiring ----
+    foreach clamp {XM17 XM18} { gate_to $clamp $upper(sel) $jog }
+    foreach clamp {XM19 XM20} { gate_to $clamp $upper(selb) $jog }
+    foreach clamp {XM17 XM18 XM19 XM20} {
+        sd_pad $clamp S
+        drop [px $clamp S] [py $clamp S] 2 $y_vdd 1
+    }
+    sd_to XM21 D $upper(cg)
+    sd_to XM21 S $upper(vcas)
+    gate_to XM21 $upper(selb) $jog
+    sd_to XM25 D $upper(lgf)
+    gate_to XM25 $upper(sel) $jog
+    sd_pad XM25 S
+    drop [px XM25 S] [py XM25 S] 2 $y_vdd 1
+    sd_to XM27 D $upper(lgc)
+    gate_to XM27 $upper(sel) $jog
+    sd_pad XM27 S
+    drop [px XM27 S] [py XM27 S] 2 $y_vdd 1
+    gate_to XM8 $upper(selb)
+    drop [px XM8 S1] [py XM8 S1] 2 $y_vdd 1
+    sd_to XM8 D0 $y_src
+    sd_to XM8 D2 $y_src
+    foreach name {XM9 XM10 XM11 XM12} { sd_to $name S $y_src }
+    sd_to XM9  D $upper(outp)
+    sd_to XM10 D $upper(outp)
+    sd_to XM11 D $upper(outn)
+    sd_to XM12 D $upper(outn)
+    gate_to XM9  $upper(lgf)
+    gate_to XM11 $upper(lgf)
+    gate_to XM10 $upper(lgc)
+    gate_to XM12 $upper(lgc)
+    track $y_src [px XM8 D0] [px XM12 S]
+
+    # ---- local tracks of the upper channel ----
+    track $upper(cg)   [px XM13 G] [px XM21 D]
+    track $upper(sel)  $x_sel [px XM12 G]
+    track $upper(selb) $x_selb [px XM8 G]
+    track $upper(lgf)  [px XM24 D] [px XM11 G]
+    track $upper(lgc)  [px XM26 D] [px XM12 G]
+
+    # ---- phase-advance capacitors over the tail row ----
+    # Bottom plates reach their drain columns on metal5 straps that never
+    # cross; the top plates of each input pair share one TopMetal1 bar.
+    lassign $size(C1) cap_w cap_l
+    set cap_half [expr {max($cap_w, $cap_l) / 2.0 + 0.6}]
+    set cap_pitch [expr {2 * $cap_half + 2.0}]
+    set y_cap [expr {$cap_half + 0.1}]
+    set x_cap [expr {[px XM1 D] + 0.2}]
+    set strap_y [expr {$y_cap + $cap_half + 0.45}]
+    foreach name {XC2 XC4 XC3 XC1} column {XM1 XM3 XM4 XM2} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $cap_w l $cap_l]]
+        select cell $name
+        lassign [box values] llx lly urx ury
+        move to [snap [expr {$x_cap - ($urx - $llx) / 2.0}]] [snap [expr {$y_cap - ($ury - $lly) / 2.0}]]
+        select clear
+        set x_col [px $column D]
+        set y_col [py $column D]
+        via 4 $x_col $y_col
+        if {$name eq "XC2"} {
+            vwire metal5 $x_col $y_cap $y_col 0.3
+        } else {
+            set x_start [expr {$x_cap - $cap_half + 0.3}]
+            vwire metal5 $x_start $y_cap $strap_y 0.3
+            hwire metal5 $strap_y $x_col $x_start 0.3
+            vwire metal5 $x_col $strap_y $y_col 0.3
+            set strap_y [expr {$strap_y + $pitch}]
+        }
+        set x_centre($name) $x_cap
+        set x_cap [expr {$x_cap + $cap_pitch}]
+    }
+    foreach {left right net} {XC2 XC4 inn XC3 XC1 inp} {
+        rect metal6 $x_centre($left) [expr {$y_cap - 0.82}] $x_centre($right) [expr {$y_cap + 0.82}]
+        set x [expr {($x_centre($left) + $x_centre($right)) / 2.0}]
+        rect via5 [expr {$x - 0.31}] [expr {$y_cap - 0.31}] [expr {$x + 0.31}] [expr {$y_cap + 0.31}]
+        via 4 $x $y_cap
+        stack $x $lower($net) 3 4
+        vwire metal4 $x $y_cap $lower($net)
+    }
+
+    # ---- ports ----
+    foreach net {inp inn vbn} { port_label $net metal3 0.05 [expr {$lower($net) - 0.15}] 0.3 [expr {$lower($net) + 0.15}] }
+    foreach net {vbp vcmfb vcas outn outp} { port_label $net metal3 0.05 [expr {$upper($net) - 0.15}] 0.3 [expr {$upper($net) + 0.15}] }
+    port_label vdd metal1 0.05 [expr {$y_vdd - 0.3}] 0.3 [expr {$y_vdd + 0.3}]
+    port_label vss metal1 0.05 [expr {$y_vss - 0.3}] 0.3 [expr {$y_vss + 0.3}]
+    port_label sel  metal4 [expr {$x_sel - 0.1}]  [expr {$top(sel4b) - 0.1}] [expr {$x_sel + 0.1}]  [expr {$top(sel4b) + 0.1}]
+    port_label selb metal4 [expr {$x_selb - 0.1}] [expr {$top(sel4b) - 0.1}] [expr {$x_selb + 0.1}] [expr {$top(sel4b) + 0.1}]
+
+    set bus_y [dict create]
+    foreach net {inp inn vbn} { dict set bus_y $net $lower($net) }
+    foreach net {vbp vcmfb vcas outn outp} { dict set bus_y $net $upper($net) }
+    foreach net $top_names { dict set bus_y $net $top($net) }
+    dict set bus_y vdd $y_vdd
+    dict set bus_y vss $y_vss
+    dict set bus_y sel_x $x_sel
+    dict set bus_y selb_x $x_selb
+}
+
+draw_unit
+
+puts "gm_unit: $unit_width x $unit_height um"
