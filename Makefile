@@ -6,7 +6,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 CONFIG  := signoff/foygm.toml
 
-.PHONY: setup test filter composite codestep cmstep signoff clean
+.PHONY: setup test filter composite codestep cmstep layout layout-png core signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -49,6 +49,26 @@ cmstep: setup
 	signoff sim $(CONFIG) cmstep --corner tt
 	signoff sim $(CONFIG) cmstep --corner ss_cold
 	signoff sim $(CONFIG) cmstep --corner ff_hot
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	test -s build/layout/gm_composite.gds -a -s build/layout/cmfb_detector.gds || (tail -20 build/layout/magic.log; exit 1)
+	tail -1 build/layout/magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/core_layout.py build/layout/gm_composite.gds doc/core_layout.png
+
+core: layout
+	signoff run signoff/foygm_core.toml --only drc,lvs,pex
+	signoff extract signoff/foygm_core.toml gm_composite cmfb_detector
 
 # ------------------------------------------------------------------------------
 # Sign-off

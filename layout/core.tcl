@@ -21,14 +21,14 @@ array set size {
     M9      {7    2     1}
     M10     {1    2     1}
     C1      {3.1  3.1}
-    D1      {2    1     1}
-    D3      {1    2     1}
+    DM1     {2    1     1}
+    DM3     {1    2     1}
 }
 
 # copies of the rows above
 foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
                    M18 M17 M19 M17 M20 M17 M7 M6 M25 M24 M26 M24 M27 M24
-                   M11 M9 M12 M10 D2 D1} {
+                   M11 M9 M12 M10 DM2 DM1} {
     set size($copy) $size($of)
 }
 
@@ -216,12 +216,18 @@ proc track {y x1 x2} {
     hwire metal3 $y $x1 $x2 $track_width
 }
 
+# a bus that ends exactly at the cell edges, so abutted copies join
+proc bus {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
 # ------------------------------------------------------------------------------
 # Unit cell
 # ------------------------------------------------------------------------------
 
 proc draw_unit {} {
-    global size pitch pin unit_width unit_height bus_y
+    global size pitch pin unit_width unit_height unit_bbox bus_y
 
     global edit_cell
     set edit_cell gm_unit
@@ -334,9 +340,9 @@ proc draw_unit {} {
     rect nwell 0 [expr {$y_pmos_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
 
     # ---- buses across the unit ----
-    foreach net {inp inn vbn} { track $lower($net) 0 $unit_width }
-    foreach net {vss vdd vbp vcmfb vcas outn outp} { track $upper($net) 0 $unit_width }
-    foreach net $top_names { track $top($net) 0 $unit_width }
+    foreach net {inp inn vbn} { bus metal3 $lower($net) 0 $unit_width }
+    foreach net {vss vdd vbp vcmfb vcas outn outp} { bus metal3 $upper($net) 0 $unit_width }
+    foreach net $top_names { bus metal3 $top($net) 0 $unit_width }
     # lower vss track is local
     track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
 
@@ -500,16 +506,149 @@ proc draw_unit {} {
     port_label sel  metal4 [expr {$x_sel - 0.1}]  [expr {$top(sel4b) - 0.1}] [expr {$x_sel + 0.1}]  [expr {$top(sel4b) + 0.1}]
     port_label selb metal4 [expr {$x_selb - 0.1}] [expr {$top(sel4b) - 0.1}] [expr {$x_selb + 0.1}] [expr {$top(sel4b) + 0.1}]
 
+    select top cell
+    set unit_bbox [box values]
+    select clear
+
     set bus_y [dict create]
     foreach net {inp inn vbn} { dict set bus_y $net $lower($net) }
     foreach net {vbp vcmfb vcas outn outp} { dict set bus_y $net $upper($net) }
     foreach net $top_names { dict set bus_y $net $top($net) }
     dict set bus_y vdd $y_vdd
     dict set bus_y vss $y_vss
+    dict set bus_y vss_top $top(vss)
     dict set bus_y sel_x $x_sel
     dict set bus_y selb_x $x_selb
 }
 
-draw_unit
+# ------------------------------------------------------------------------------
+# Composite, eleven abutted units
+# ------------------------------------------------------------------------------
+# The order centres the fixed units and every switched group on the row.
+# Each unit's select stubs cross all select buses, and one stack per stub
+# picks its bus here (a fixed unit takes vdd and vss).
 
-puts "gm_unit: $unit_width x $unit_height um"
+set row_order {F 4 2 F 4 1 4 F 2 4 F}
+
+proc draw_composite {} {
+    global row_order unit_width unit_bbox bus_y edit_cell
+    set edit_cell gm_composite
+    cellname create gm_composite
+    load gm_composite
+    units microns
+
+    set x_sel  [dict get $bus_y sel_x]
+    set x_selb [dict get $bus_y selb_x]
+    set k 0
+    foreach group $row_order {
+        set x [expr {$k * $unit_width}]
+        box values $x 0 $x 0
+        getcell gm_unit
+        identify XU[expr {$k + 1}]
+        select cell XU[expr {$k + 1}]
+        move to [expr {$x + [lindex $unit_bbox 0]}] [lindex $unit_bbox 1]
+        select clear
+        if {$group eq "F"} {
+            stack [expr {$x + $x_sel}] [dict get $bus_y vdd] 1 4
+            stack [expr {$x + $x_selb}] [dict get $bus_y vss_top] 3 4
+        } else {
+            stack [expr {$x + $x_sel}] [dict get $bus_y sel$group] 3 4
+            stack [expr {$x + $x_selb}] [dict get $bus_y sel${group}b] 3 4
+        }
+        incr k
+    }
+
+    # ports at the left end of the row
+    foreach net {inp inn vbn vbp vcmfb vcas outn outp sel1 sel1b sel2 sel2b sel4 sel4b} {
+        set y [dict get $bus_y $net]
+        port_label $net metal3 0.05 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    }
+    foreach net {vdd vss} {
+        set y [dict get $bus_y $net]
+        port_label $net metal1 0.05 [expr {$y - 0.3}] 0.3 [expr {$y + 0.3}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Common-mode detector
+# ------------------------------------------------------------------------------
+# The tail sits between the two followers, with a dummy at each end.
+
+proc draw_detector {} {
+    global size pitch edit_cell
+    set edit_cell cmfb_detector
+    cellname create cmfb_detector
+    load cmfb_detector
+    units microns
+
+    set w_max [expr {max([lindex $size(DM1) 0], [lindex $size(DM3) 0])}]
+    set y_vss 0.4
+    set y0 1.4
+    foreach net {vss vbn outn outp} {
+        set track($net) $y0
+        set y0 [expr {$y0 + $pitch}]
+    }
+    set y_gate [expr {$y0 + 0.5}]
+    set y_vdet [expr {$y_gate + 0.22 + $w_max + 1.3}]
+    set y_vdd  [expr {$y_vdet + 1.0}]
+
+    set x 1.0
+    foreach name {XD1 XM1 XM3 XM2 XD2} key {DM1 DM1 DM3 DM2 DM2} {
+        set half [expr {[lindex $size($key) 1] / 2.0 + 0.53}]
+        set x [expr {$x + $half}]
+        device $name sg13_lv_nmos $key $x $y_gate bottom
+        set x [expr {$x + $half + 0.8}]
+    }
+    set width [snap [expr {$x + 0.2}]]
+
+    rect metal1 0 [expr {$y_vss - 0.4}] $width [expr {$y_vss + 0.4}]
+    rect psd 0.3 [expr {$y_vss - 0.2}] [expr {$width - 0.3}] [expr {$y_vss + 0.2}]
+    rect psc 0.4 [expr {$y_vss - 0.08}] [expr {$width - 0.4}] [expr {$y_vss + 0.08}]
+    rect metal1 0 [expr {$y_vdd - 0.4}] $width [expr {$y_vdd + 0.4}]
+
+    foreach net {vbn outn outp} { bus metal3 $track($net) 0 $width }
+    track $track(vss) 0.3 [expr {$width - 0.3}]
+    track $y_vdet [px XM1 S] [px XM2 S]
+    stack 0.6 $track(vss) 3 4
+    drop 0.6 $y_vss 1 $track(vss) 3
+
+    foreach name {XD1 XD2} {
+        sd_to $name D $track(vss)
+        sd_to $name S $track(vss)
+        gate_to $name $track(vss)
+    }
+    foreach name {XM1 XM2} net {outp outn} {
+        sd_pad $name D
+        drop [px $name D] [py $name D] 2 $y_vdd 1
+        sd_to $name S $y_vdet
+        gate_to $name $track($net)
+    }
+    sd_to XM3 D $y_vdet
+    sd_to XM3 S $track(vss)
+    gate_to XM3 $track(vbn)
+
+    foreach net {vbn outn outp} {
+        port_label $net metal3 0.05 [expr {$track($net) - 0.15}] 0.3 [expr {$track($net) + 0.15}]
+    }
+    port_label vdet metal3 [px XM1 S] [expr {$y_vdet - 0.15}] [expr {[px XM1 S] + 0.25}] [expr {$y_vdet + 0.15}]
+    port_label vdd metal1 0.05 [expr {$y_vdd - 0.3}] 0.3 [expr {$y_vdd + 0.3}]
+    port_label vss metal1 0.05 [expr {$y_vss - 0.3}] 0.3 [expr {$y_vss + 0.3}]
+}
+
+# ------------------------------------------------------------------------------
+# Build and write
+# ------------------------------------------------------------------------------
+
+draw_unit
+draw_composite
+draw_detector
+
+file mkdir $out_dir
+cd $out_dir
+writeall force
+foreach cell {gm_composite cmfb_detector} {
+    load $cell
+    gds write $cell.gds
+}
+puts [format "gm_unit %.2f x %.2f um, row of eleven %.2f um" $unit_width $unit_height [expr {[llength $row_order] * $unit_width}]]
+quit -noprompt
