@@ -38,6 +38,7 @@ foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
 
 set pitch       0.6     ;# metal3 track pitch
 set track_width 0.3
+set signal_width 0.2     ;# inputs and outputs
 set out_dir     [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 proc snap {v} { return [expr {round($v * 200) / 200.0}] }
@@ -81,6 +82,11 @@ proc drop {x y1 from1 y2 from2} {
     stack $x $y1 $from1 4
     stack $x $y2 $from2 4
     vwire metal4 $x $y1 $y2
+}
+
+proc net_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
 }
 
 proc port_label {name layer x1 y1 x2 y2} {
@@ -227,7 +233,7 @@ proc bus {layer y x1 x2 {width 0.3}} {
 # ------------------------------------------------------------------------------
 
 proc draw_unit {} {
-    global size pitch pin unit_width unit_height unit_bbox bus_y
+    global size pitch pin unit_width unit_height unit_bbox bus_y signal_width
 
     global edit_cell
     set edit_cell gm_unit
@@ -249,7 +255,9 @@ proc draw_unit {} {
     # row heights, bottom to top
     set y_vss       0.4
     set y_tail_gate [expr {1.3 + $w_tail + 0.6}]
-    set lower_names {vss tail vbn sel_l selb_l tailm taild inn inp}
+    # Two empty tracks part each signal pair; the bridge between its buses
+    # counts twice in the differential load.
+    set lower_names {vss tail vbn sel_l selb_l tailm taild - inn - - inp}
     set y0          [expr {$y_tail_gate + 1.0}]
     foreach net $lower_names {
         set lower($net) $y0
@@ -257,7 +265,7 @@ proc draw_unit {} {
     }
     set y_in_gate   [expr {$y0 + 0.8}]
     set y_cas_gate  [expr {$y_in_gate + 0.55 + $w_in + $w_cas + 1.6}]
-    set upper_names {vss vdd vbp vcmfb vcas cg selb sel lgc lgf outn outp}
+    set upper_names {vss vdd vbp vcmfb vcas cg selb sel lgc lgf - outn - - outp}
     set y0          [expr {$y_cas_gate + 0.9}]
     foreach net $upper_names {
         set upper($net) $y0
@@ -340,8 +348,10 @@ proc draw_unit {} {
     rect nwell 0 [expr {$y_pmos_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
 
     # ---- buses across the unit ----
-    foreach net {inp inn vbn} { bus metal3 $lower($net) 0 $unit_width }
-    foreach net {vss vdd vbp vcmfb vcas outn outp} { bus metal3 $upper($net) 0 $unit_width }
+    foreach net {inp inn} { bus metal3 $lower($net) 0 $unit_width $signal_width }
+    foreach net {outp outn} { bus metal3 $upper($net) 0 $unit_width $signal_width }
+    bus metal3 $lower(vbn) 0 $unit_width
+    foreach net {vss vdd vbp vcmfb vcas} { bus metal3 $upper($net) 0 $unit_width }
     foreach net $top_names { bus metal3 $top($net) 0 $unit_width }
     # lower vss track is local
     track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
@@ -497,6 +507,16 @@ proc draw_unit {} {
         stack $x $lower($net) 3 4
         vwire metal4 $x $y_cap $lower($net)
     }
+
+    # ---- names of inner nets, for the extracted netlist ----
+    foreach pair {XM1 XM3 XM4 XM2} net {dn dd3 dd4 dp} {
+        net_label $net metal4 [px $pair D] [py $pair D]
+    }
+    foreach {net name t} {tail XM6 S tailm XM6 D taild XM3 S} { net_label $net metal3 [px $name $t] $lower($net) }
+    net_label cg  metal3 [px XM13 G] $upper(cg)
+    net_label lgf metal3 [px XM24 D] $upper(lgf)
+    net_label lgc metal3 [px XM26 D] $upper(lgc)
+    net_label src metal3 [px XM8 D0] $y_src
 
     # ---- ports ----
     foreach net {inp inn vbn} { port_label $net metal3 0.05 [expr {$lower($net) - 0.15}] 0.3 [expr {$lower($net) + 0.15}] }
