@@ -266,7 +266,9 @@ proc draw_unit {} {
     set y_in_gate   [expr {$y0 + 0.8}]
     set y_cas_gate  [expr {$y_in_gate + 0.55 + $w_in + $w_cas + 1.6}]
     set upper_names {vss vdd vbp vcmfb vcas cg selb sel lgc lgf - outn - - outp}
-    set y0          [expr {$y_cas_gate + 0.9}]
+    set y_clamp_gate [expr {$y_cas_gate + 1.7}]
+    set y_ntap      [expr {$y_clamp_gate + 0.9}]
+    set y0          [expr {$y_ntap + 0.9}]
     foreach net $upper_names {
         set upper($net) $y0
         set y0 [expr {$y0 + $pitch}]
@@ -303,7 +305,7 @@ proc draw_unit {} {
         set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
         device $name sg13_lv_nmos $key [expr {[px $below D] - $half}] $y_cas_gate top
     }
-    set x [expr {[px XM14 S] + 1.4}]
+    set x [expr {[px XM14 S] + 2.0}]
     foreach name {XM22 XM24 XM26} key {M22 M24 M26} {
         device $name sg13_lv_nmos $key $x $y_cas_gate top
         set x [expr {$x + 1.8}]
@@ -316,12 +318,21 @@ proc draw_unit {} {
     device XM6 sg13_lv_nmos M6 [expr {$x_in_centre - $half5 - 1.7}] $y_tail_gate top
     device XM7 sg13_lv_nmos M7 [expr {$x_in_centre + $half5 + 1.2}] $y_tail_gate top
 
-    # ---- pmos row: clamps over the drain columns, then switches and loads ----
+    # ---- clamps just over the cascodes, each drain on its column ----
+    # The clamps sit in their own small well so the drain columns stay short.
     foreach name {XM17 XM19 XM20 XM18} column {XM1 XM3 XM4 XM2} key {M17 M19 M20 M18} {
         set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
-        device $name sg13_lv_pmos $key [expr {[px $column D] + $half}] $y_pmos_gate bottom
+        device $name sg13_lv_pmos $key [expr {[px $column D] + $half}] $y_clamp_gate top
     }
-    set x [expr {max($x_switch_end, [px XM18 S]) + 1.0}]
+    set x_well [expr {[px XM17 D] - 0.6}]
+    set x_well_end [expr {[px XM18 S] + 1.2}]
+    rect nwell $x_well [expr {$y_cas_gate + 0.4}] $x_well_end [expr {$y_ntap + 0.45}]
+    rect nsd [expr {$x_well + 0.3}] [expr {$y_ntap - 0.15}] [expr {$x_well_end - 0.3}] [expr {$y_ntap + 0.15}]
+    rect nsc [expr {$x_well + 0.4}] [expr {$y_ntap - 0.08}] [expr {$x_well_end - 0.4}] [expr {$y_ntap + 0.08}]
+    rect metal1 [expr {$x_well + 0.3}] [expr {$y_ntap - 0.15}] [expr {$x_well_end - 0.3}] [expr {$y_ntap + 0.15}]
+
+    # ---- pmos row: switches and loads ----
+    set x [expr {$x_switch_end + 1.0}]
     foreach name {XM21 XM25 XM27} key {M21 M25 M27} {
         device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
         set x [expr {$x + 1.8}]
@@ -428,13 +439,13 @@ proc draw_unit {} {
     sd_to XM26 S $upper(vcmfb)
     gate_to XM26 $upper(sel) $jog
 
-    # ---- pmos row wiring ----
+    # ---- clamp wiring, the well tap on the first clamp's source ----
     foreach clamp {XM17 XM18} { gate_to $clamp $upper(sel) $jog }
     foreach clamp {XM19 XM20} { gate_to $clamp $upper(selb) $jog }
-    foreach clamp {XM17 XM18 XM19 XM20} {
-        sd_pad $clamp S
-        drop [px $clamp S] [py $clamp S] 2 $y_vdd 1
-    }
+    foreach clamp {XM17 XM18 XM19 XM20} { sd_to $clamp S $upper(vdd) }
+    stack [px XM17 S] $y_ntap 1 4
+
+    # ---- pmos row wiring ----
     sd_to XM21 D $upper(cg)
     sd_to XM21 S $upper(vcas)
     gate_to XM21 $upper(selb) $jog
@@ -494,7 +505,7 @@ proc draw_unit {} {
             vwire metal5 $x_start $y_cap $strap_y 0.3
             hwire metal5 $strap_y $x_col $x_start 0.3
             vwire metal5 $x_col $strap_y $y_col 0.3
-            set strap_y [expr {$strap_y + $pitch}]
+            set strap_y [expr {$strap_y + 2 * $pitch}]
         }
         set x_centre($name) $x_cap
         set x_cap [expr {$x_cap + $cap_pitch}]
