@@ -162,8 +162,10 @@ proc device {name type key x y {gate_side bottom}} {
     select cell $name
     move to [snap [expr {$ox + $llx}]] [snap [expr {$oy + $lly}]]
     select clear
+    set pin($name,terms) [list]
     foreach {t xy} $sd {
         set pin($name,$t) [list [expr {$ox + [lindex $xy 0]}] [expr {$oy + [lindex $xy 1]}]]
+        lappend pin($name,terms) $t [string index $t 0]
     }
     set pin($name,G) [list [expr {$ox + [lindex $gate 0]}] $y]
     set pin($name,m1gate) [expr {$total / double($fingers) < 1}]
@@ -176,13 +178,34 @@ proc device {name type key x y {gate_side bottom}} {
         set a [expr {$gate_side eq "top" ? 1 : -1}]
         set g0 [expr {$ox + [lindex $gate 0]}]
         set g1 [expr {$g0 + ($fingers - 1) * $step}]
-        hwire metal2 [expr {$y + $a * 0.16}] $g0 $g1
+        if {$total / double($fingers) >= 1} {
+            hwire metal2 [expr {$y + $a * 0.16}] $g0 $g1
+        }
         rect metal1 [expr {$g0 - 0.15}] [expr {$y - 0.105}] [expr {$g1 + 0.15}] [expr {$y + 0.105}]
     }
 }
 
 proc px {name t} { global pin; return [lindex $pin($name,$t) 0] }
 proc py {name t} { global pin; return [lindex $pin($name,$t) 1] }
+
+# terminals of one role (D or S), every finger
+proc terms {name role} {
+    set result [list]
+    foreach {t r} $::pin($name,terms) { if {$r eq $role} { lappend result $t } }
+    return $result
+}
+
+proc xs {name role} {
+    set result [list]
+    foreach t [terms $name $role] { lappend result [px $name $t] }
+    return $result
+}
+
+# gate jog that clears the last source or drain of a short device
+proc end_jog {name} {
+    set last [lindex $::pin($name,terms) end-1]
+    return [expr {[px $name $last] - [px $name G] + 0.5}]
+}
 
 # Direction from the channel towards a terminal's own gate row, +1 or -1
 # metal2 pad of a source or drain, lengthened away from the gate to reach
@@ -198,6 +221,17 @@ proc sd_pad {name t} {
 proc sd_to {name t y_track} {
     sd_pad $name $t
     drop [px $name $t] [py $name $t] 2 $y_track 3
+}
+
+proc connect {name role y_track} {
+    foreach t [terms $name $role] { sd_to $name $t $y_track }
+}
+
+proc connect_rail {name role y_rail} {
+    foreach t [terms $name $role] {
+        sd_pad $name $t
+        drop [px $name $t] [py $name $t] 2 $y_rail 1
+    }
 }
 
 # gate to a metal3 track; a jog just outside the gate pad row moves the
@@ -217,6 +251,22 @@ proc gate_to {name y_track {jog 0}} {
     drop $x $y $layer $y_track 3
 }
 
+# the point of lo..hi farthest from every x in taken
+proc clear_x {lo hi taken} {
+    set best $lo
+    set best_gap -1
+    for {set x $lo} {$x <= $hi} {set x [expr {$x + 0.05}]} {
+        set gap 1e9
+        foreach t $taken { set gap [expr {min($gap, abs($x - $t))}] }
+        if {$gap > $best_gap} {
+            set best_gap $gap
+            set best $x
+        }
+    }
+    if {$best_gap < 0.45} { error "no clear place between $lo and $hi" }
+    return [snap $best]
+}
+
 proc track {y x1 x2} {
     global track_width
     hwire metal3 $y $x1 $x2 $track_width
@@ -226,6 +276,15 @@ proc track {y x1 x2} {
 proc bus {layer y x1 x2 {width 0.3}} {
     set h [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# a short switch from x on, with room for its gate jog; returns the next x
+proc place_switch {name type key x y side} {
+    lassign $::size($key) total length fingers
+    set half [expr {$fingers * ($length + 0.38) / 2.0}]
+    set centre [expr {$x + $half + 0.34}]
+    device $name $type $key $centre $y $side
+    return [expr {$centre + $half + 0.6 + 0.6}]
 }
 
 # ------------------------------------------------------------------------------
@@ -240,7 +299,6 @@ proc draw_unit {} {
     cellname create gm_unit
     load gm_unit
     units microns
-    set jog 0.75
 
     # device widths that set the rows
     set w_tail  [expr {max([lindex $size(M5) 0] / double([lindex $size(M5) 2]), [lindex $size(M6) 0])}]
@@ -290,33 +348,84 @@ proc draw_unit {} {
     set x_vss  1.45
     set x_vdd  1.95
 
+    # The drain columns join one pair drain, one cascode source and one
+    # clamp drain each, so these three stay single fingers.
+    foreach key {M1 M13 M17} {
+        if {[lindex $size($key) 2] != 1} { error "$key must have one finger" }
+    }
+    foreach key {M9 M10} {
+        if {[lindex $size($key) 1] < 0.44} { error "$key is too short for its gate line" }
+    }
+
     # ---- input row: end dummies and the interleaved pairs ----
-    set in_pitch [expr {[lindex $size(M1) 1] + 1.7}]
+    # A short cascode leaves no room for its gate line between drain and
+    # source, so that line jogs out past the drain, and the pairs spread.
+    set half_cas [expr {([lindex $size(M13) 1] + 0.38) / 2.0}]
+    set cas_jog [expr {$half_cas < 0.41 ? -($half_cas + 0.45) : 0}]
+    set in_pitch [expr {max([lindex $size(M1) 1] + 1.7, 2 * $half_cas - $cas_jog + 1.5)}]
     set x0 3.0
     set k 0
     foreach name {XD1 XM1 XM3 XM4 XM2 XD2} key {MD M1 M3 M4 M2 MD} {
         device $name sg13_lv_nmos $key [expr {$x0 + $k * $in_pitch}] $y_in_gate bottom
         incr k
     }
-    set x_in_centre [expr {$x0 + 2.5 * $in_pitch}]
 
     # ---- cascode row, each source over its pair drain ----
     foreach name {XM13 XM15 XM16 XM14} below {XM1 XM3 XM4 XM2} key {M13 M15 M16 M14} {
         set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
         device $name sg13_lv_nmos $key [expr {[px $below D] - $half}] $y_cas_gate top
     }
-    set x [expr {[px XM14 S] + 2.0}]
+    set x [expr {[px XM14 S] + 1.2}]
     foreach name {XM22 XM24 XM26} key {M22 M24 M26} {
-        device $name sg13_lv_nmos $key $x $y_cas_gate top
-        set x [expr {$x + 1.8}]
+        set x [place_switch $name sg13_lv_nmos $key $x $y_cas_gate top]
     }
     set x_switch_end $x
 
-    # ---- tail row ----
-    set half5 [expr {[lindex $size(M5) 2] * ([lindex $size(M5) 1] + 0.38) / 2.0}]
-    device XM5 sg13_lv_nmos M5 $x_in_centre $y_tail_gate top
-    device XM6 sg13_lv_nmos M6 [expr {$x_in_centre - $half5 - 1.7}] $y_tail_gate top
-    device XM7 sg13_lv_nmos M7 [expr {$x_in_centre + $half5 + 1.2}] $y_tail_gate top
+    # ---- tail row, packed from the left ----
+    # Every line that rises from this row into the lower channel keeps clear
+    # of the dummies' lines, which cross the whole channel, and the switch
+    # drains, which reach the tailm and taild tracks, keep clear of the pair
+    # sources that end there.
+    set pair_sources [list]
+    foreach name {XM1 XM3 XM4 XM2} { lappend pair_sources [px $name S] }
+    set dummy_lines [list]
+    foreach name {XD1 XD2} { foreach t {D G S} { lappend dummy_lines [px $name $t] } }
+    set x [expr {[px XD1 S] + 0.55}]
+    foreach name {XM6 XM5 XM7} key {M6 M5 M7} {
+        lassign $size($key) total length fingers
+        set step [expr {$length + 0.38}]
+        set half [expr {$fingers * $step / 2.0 + 0.34}]
+        set lines [list]
+        set long [list]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set offset [expr {$k * $step - $fingers * $step / 2.0}]
+            if {$key ne "M5" || $k % 2} { lappend lines $offset }
+            if {$key ne "M5" && $k % 2 == 0} { lappend long $offset }
+        }
+        set g0 [expr {(0.5 - $fingers / 2.0) * $step}]
+        if {$key eq "M5"} {
+            set gate_jog($name) [expr {$fingers > 1 ? $step : 0}]
+            set right $half
+        } else {
+            set gate_jog($name) [expr {$fingers * $step / 2.0 + 0.5 - $g0}]
+            set right [expr {$fingers * $step / 2.0 + 0.6}]
+        }
+        lappend lines [expr {$g0 + $gate_jog($name)}]
+        set centre [expr {$x + $half}]
+        while 1 {
+            set clear 1
+            foreach offset $long { foreach line $pair_sources {
+                if {abs($centre + $offset - $line) < 0.45} { set clear 0 }
+            } }
+            foreach offset $lines { foreach line $dummy_lines {
+                if {abs($centre + $offset - $line) < 0.45} { set clear 0 }
+            } }
+            if {$clear} break
+            set centre [expr {$centre + 0.05}]
+        }
+        device $name sg13_lv_nmos $key [snap $centre] $y_tail_gate top
+        set x [expr {$centre + $right + 0.6}]
+    }
 
     # ---- clamps just over the cascodes, each drain on its column ----
     # The clamps sit in their own small well so the drain columns stay short.
@@ -332,17 +441,16 @@ proc draw_unit {} {
     rect metal1 [expr {$x_well + 0.3}] [expr {$y_ntap - 0.15}] [expr {$x_well_end - 0.3}] [expr {$y_ntap + 0.15}]
 
     # ---- pmos row: switches and loads ----
-    set x [expr {$x_switch_end + 1.0}]
+    set x [expr {$x_switch_end + 0.4}]
     foreach name {XM21 XM25 XM27} key {M21 M25 M27} {
-        device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
-        set x [expr {$x + 1.8}]
+        set x [place_switch $name sg13_lv_pmos $key $x $y_pmos_gate bottom]
     }
     set half8 [expr {[lindex $size(M8) 2] * ([lindex $size(M8) 1] + 0.38) / 2.0}]
-    set x [expr {$x + $half8 - 0.4}]
+    set x [expr {$x + $half8 + 0.34}]
     device XM8 sg13_lv_pmos M8 $x $y_pmos_gate bottom
     set x [expr {$x + $half8 + 0.5}]
     foreach name {XM10 XM9 XM11 XM12} key {M10 M9 M11 M12} {
-        set half [expr {([lindex $size($key) 1] + 0.38) / 2.0 + 0.34}]
+        set half [expr {[lindex $size($key) 2] * ([lindex $size($key) 1] + 0.38) / 2.0 + 0.34}]
         set x [expr {$x + $half}]
         device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
         set x [expr {$x + $half + 0.6}]
@@ -379,19 +487,19 @@ proc draw_unit {} {
     vwire metal4 $x_selb $lower(selb_l) $top(sel4b)
 
     # ---- tail row wiring ----
-    sd_to XM5 S1 $lower(tail)
-    drop [px XM5 D0] [py XM5 D0] 2 $y_vss 1
-    drop [px XM5 D2] [py XM5 D2] 2 $y_vss 1
-    gate_to XM5 $lower(vbn) [expr {[lindex $size(M5) 1] + 0.38}]
-    sd_to XM6 D $lower(tailm)
-    sd_to XM6 S $lower(tail)
-    gate_to XM6 $lower(sel_l) $jog
-    sd_to XM7 D $lower(taild)
-    sd_to XM7 S $lower(tail)
-    gate_to XM7 $lower(selb_l) $jog
-    track $lower(tail)   [px XM6 S] [px XM7 S]
-    track $lower(sel_l)  $x_sel [expr {[px XM6 G] + $jog}]
-    track $lower(selb_l) $x_selb [expr {[px XM7 G] + $jog}]
+    connect XM5 S $lower(tail)
+    connect_rail XM5 D $y_vss
+    gate_to XM5 $lower(vbn) $gate_jog(XM5)
+    connect XM6 D $lower(tailm)
+    connect XM6 S $lower(tail)
+    gate_to XM6 $lower(sel_l) $gate_jog(XM6)
+    connect XM7 D $lower(taild)
+    connect XM7 S $lower(tail)
+    gate_to XM7 $lower(selb_l) $gate_jog(XM7)
+    set tail_x [concat [xs XM5 S] [xs XM6 S] [xs XM7 S]]
+    track $lower(tail) [tcl::mathfunc::min {*}$tail_x] [tcl::mathfunc::max {*}$tail_x]
+    track $lower(sel_l)  $x_sel [expr {[px XM6 G] + $gate_jog(XM6)}]
+    track $lower(selb_l) $x_selb [expr {[px XM7 G] + $gate_jog(XM7)}]
 
     # ---- input row wiring ----
     foreach name {XD1 XD2} {
@@ -407,8 +515,10 @@ proc draw_unit {} {
     gate_to XM3 $lower(inp)
     gate_to XM4 $lower(inn)
     gate_to XM2 $lower(inn)
-    track $lower(tailm) [px XM6 D] [px XM2 S]
-    track $lower(taild) [px XM3 S] [px XM7 D]
+    set tailm_x [concat [xs XM6 D] [px XM1 S] [px XM2 S]]
+    set taild_x [concat [xs XM7 D] [px XM3 S] [px XM4 S]]
+    track $lower(tailm) [tcl::mathfunc::min {*}$tailm_x] [tcl::mathfunc::max {*}$tailm_x]
+    track $lower(taild) [tcl::mathfunc::min {*}$taild_x] [tcl::mathfunc::max {*}$taild_x]
 
     # ---- drain columns: pair drain, cascode source, clamp drain ----
     foreach pair {XM1 XM3 XM4 XM2} cascode {XM13 XM15 XM16 XM14} clamp {XM17 XM19 XM20 XM18} {
@@ -425,70 +535,67 @@ proc draw_unit {} {
     sd_to XM14 D $upper(outp)
     sd_to XM15 D $upper(vdd)
     sd_to XM16 D $upper(vdd)
-    gate_to XM13 $upper(cg)
-    gate_to XM14 $upper(cg)
-    gate_to XM15 $upper(vcas)
-    gate_to XM16 $upper(vcas)
-    sd_to XM22 D $upper(cg)
-    sd_to XM22 S $upper(vss)
-    gate_to XM22 $upper(selb) $jog
-    sd_to XM24 D $upper(lgf)
-    sd_to XM24 S $upper(vbp)
-    gate_to XM24 $upper(sel) $jog
-    sd_to XM26 D $upper(lgc)
-    sd_to XM26 S $upper(vcmfb)
-    gate_to XM26 $upper(sel) $jog
+    gate_to XM13 $upper(cg) $cas_jog
+    gate_to XM14 $upper(cg) $cas_jog
+    gate_to XM15 $upper(vcas) $cas_jog
+    gate_to XM16 $upper(vcas) $cas_jog
+    foreach name {XM22 XM24 XM26} drain {cg lgf lgc} source {vss vbp vcmfb} gate {selb sel sel} {
+        connect $name D $upper($drain)
+        connect $name S $upper($source)
+        gate_to $name $upper($gate) [end_jog $name]
+    }
 
     # ---- clamp wiring, the well tap on the first clamp's source ----
-    foreach clamp {XM17 XM18} { gate_to $clamp $upper(sel) $jog }
-    foreach clamp {XM19 XM20} { gate_to $clamp $upper(selb) $jog }
+    foreach clamp {XM17 XM18} { gate_to $clamp $upper(sel) [end_jog $clamp] }
+    foreach clamp {XM19 XM20} { gate_to $clamp $upper(selb) [end_jog $clamp] }
     foreach clamp {XM17 XM18 XM19 XM20} { sd_to $clamp S $upper(vdd) }
     stack [px XM17 S] $y_ntap 1 4
 
     # ---- pmos row wiring ----
-    sd_to XM21 D $upper(cg)
-    sd_to XM21 S $upper(vcas)
-    gate_to XM21 $upper(selb) $jog
-    sd_to XM25 D $upper(lgf)
-    gate_to XM25 $upper(sel) $jog
-    sd_pad XM25 S
-    drop [px XM25 S] [py XM25 S] 2 $y_vdd 1
-    sd_to XM27 D $upper(lgc)
-    gate_to XM27 $upper(sel) $jog
-    sd_pad XM27 S
-    drop [px XM27 S] [py XM27 S] 2 $y_vdd 1
+    connect XM21 D $upper(cg)
+    connect XM21 S $upper(vcas)
+    gate_to XM21 $upper(selb) [end_jog XM21]
+    foreach name {XM25 XM27} drain {lgf lgc} {
+        connect $name D $upper($drain)
+        connect_rail $name S $y_vdd
+        gate_to $name $upper(sel) [end_jog $name]
+    }
     gate_to XM8 $upper(selb)
-    drop [px XM8 S1] [py XM8 S1] 2 $y_vdd 1
-    sd_to XM8 D0 $y_src
-    sd_to XM8 D2 $y_src
-    foreach name {XM9 XM10 XM11 XM12} { sd_to $name S $y_src }
-    sd_to XM9  D $upper(outp)
-    sd_to XM10 D $upper(outp)
-    sd_to XM11 D $upper(outn)
-    sd_to XM12 D $upper(outn)
-    gate_to XM9  $upper(lgf)
-    gate_to XM11 $upper(lgf)
-    gate_to XM10 $upper(lgc)
-    gate_to XM12 $upper(lgc)
-    track $y_src [px XM8 D0] [px XM12 S]
+    connect XM8 D $y_src
+    connect_rail XM8 S $y_vdd
+    foreach name {XM9 XM10 XM11 XM12} output {outp outp outn outn} gate {lgf lgc lgf lgc} {
+        connect $name S $y_src
+        connect $name D $upper($output)
+        gate_to $name $upper($gate)
+    }
+    set src_x [concat [xs XM8 D] [xs XM12 S]]
+    track $y_src [tcl::mathfunc::min {*}$src_x] [tcl::mathfunc::max {*}$src_x]
 
     # ---- local tracks of the upper channel ----
-    track $upper(cg)   [px XM13 G] [px XM21 D]
+    track $upper(cg)   [expr {[px XM13 G] + $cas_jog}] [tcl::mathfunc::max {*}[xs XM21 D]]
     track $upper(sel)  $x_sel [px XM12 G]
     track $upper(selb) $x_selb [px XM8 G]
-    track $upper(lgf)  [px XM24 D] [px XM11 G]
-    track $upper(lgc)  [px XM26 D] [px XM12 G]
+    track $upper(lgf)  [lindex [xs XM24 D] 0] [px XM11 G]
+    track $upper(lgc)  [lindex [xs XM26 D] 0] [px XM12 G]
 
     # ---- phase-advance capacitors over the tail row ----
     # Bottom plates reach their drain columns on metal5 straps that never
-    # cross; the top plates of each input pair share one TopMetal1 bar.
+    # cross. The top plates of each input pair share one TopMetal1 bar, which
+    # lands between the two capacitors on a metal4 line up to the input bus;
+    # that line is placed first, clear of the lines of the rows it passes.
+    set taken [list]
+    foreach name {XD1 XD2} { foreach t {D G S} { lappend taken [px $name $t] } }
+    foreach name {XM1 XM2 XM3 XM4} { foreach t {G S} { lappend taken [px $name $t] } }
+    foreach name {XM5 XM6 XM7} {
+        lappend taken {*}[xs $name D] {*}[xs $name S] [px $name G] [expr {[px $name G] + $gate_jog($name)}]
+    }
+
     lassign $size(C1) cap_w cap_l
     set cap_half [expr {max($cap_w, $cap_l) / 2.0 + 0.6}]
-    set cap_pitch [expr {2 * $cap_half + 2.0}]
     set y_cap [expr {$cap_half + 0.1}]
     set x_cap [expr {[px XM1 D] + 0.2}]
     set strap_y [expr {$y_cap + $cap_half + 0.45}]
-    foreach name {XC2 XC4 XC3 XC1} column {XM1 XM3 XM4 XM2} {
+    foreach name {XC2 XC4 XC3 XC1} column {XM1 XM3 XM4 XM2} landing {inn {} inp {}} {
         box values 0 0 0 0
         magic::gencell sg13g2::cap_cmim $name {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $cap_w l $cap_l]]
         select cell $name
@@ -508,26 +615,33 @@ proc draw_unit {} {
             set strap_y [expr {$strap_y + 2 * $pitch}]
         }
         set x_centre($name) $x_cap
-        set x_cap [expr {$x_cap + $cap_pitch}]
+        if {$landing ne ""} {
+            set lo [expr {$x_cap + $cap_half + 0.55}]
+            set x [clear_x $lo [expr {$lo + 3.0}] $taken]
+            rect via5 [expr {$x - 0.31}] [expr {$y_cap - 0.31}] [expr {$x + 0.31}] [expr {$y_cap + 0.31}]
+            via 4 $x $y_cap
+            stack $x $lower($landing) 3 4
+            vwire metal4 $x $y_cap $lower($landing)
+            set x_cap [expr {$x + 0.55 + $cap_half}]
+        } else {
+            set x_cap [expr {$x_cap + 2 * $cap_half + 2.0}]
+        }
     }
-    foreach {left right net} {XC2 XC4 inn XC3 XC1 inp} {
+    foreach {left right} {XC2 XC4 XC3 XC1} {
         rect metal6 $x_centre($left) [expr {$y_cap - 0.82}] $x_centre($right) [expr {$y_cap + 0.82}]
-        set x [expr {($x_centre($left) + $x_centre($right)) / 2.0}]
-        rect via5 [expr {$x - 0.31}] [expr {$y_cap - 0.31}] [expr {$x + 0.31}] [expr {$y_cap + 0.31}]
-        via 4 $x $y_cap
-        stack $x $lower($net) 3 4
-        vwire metal4 $x $y_cap $lower($net)
     }
 
     # ---- names of inner nets, for the extracted netlist ----
     foreach pair {XM1 XM3 XM4 XM2} net {dn dd3 dd4 dp} {
         net_label $net metal4 [px $pair D] [py $pair D]
     }
-    foreach {net name t} {tail XM6 S tailm XM6 D taild XM3 S} { net_label $net metal3 [px $name $t] $lower($net) }
+    net_label tail  metal3 [lindex [xs XM6 S] 0] $lower(tail)
+    net_label tailm metal3 [lindex [xs XM6 D] 0] $lower(tailm)
+    net_label taild metal3 [px XM3 S] $lower(taild)
     net_label cg  metal3 [px XM13 G] $upper(cg)
-    net_label lgf metal3 [px XM24 D] $upper(lgf)
-    net_label lgc metal3 [px XM26 D] $upper(lgc)
-    net_label src metal3 [px XM8 D0] $y_src
+    net_label lgf metal3 [lindex [xs XM24 D] 0] $upper(lgf)
+    net_label lgc metal3 [lindex [xs XM26 D] 0] $upper(lgc)
+    net_label src metal3 [lindex [xs XM8 D] 0] $y_src
 
     # ---- ports ----
     foreach net {inp inn vbn} { port_label $net metal3 0.05 [expr {$lower($net) - 0.15}] 0.3 [expr {$lower($net) + 0.15}] }
@@ -625,7 +739,7 @@ proc draw_detector {} {
 
     set x 1.0
     foreach name {XD1 XM1 XM3 XM2 XD2} key {DM1 DM1 DM3 DM2 DM2} {
-        set half [expr {[lindex $size($key) 1] / 2.0 + 0.53}]
+        set half [expr {[lindex $size($key) 2] * ([lindex $size($key) 1] + 0.38) / 2.0 + 0.34}]
         set x [expr {$x + $half}]
         device $name sg13_lv_nmos $key $x $y_gate bottom
         set x [expr {$x + $half + 0.8}]
@@ -639,29 +753,30 @@ proc draw_detector {} {
 
     foreach net {vbn outn outp} { bus metal3 $track($net) 0 $width }
     track $track(vss) 0.3 [expr {$width - 0.3}]
-    track $y_vdet [px XM1 S] [px XM2 S]
+    set vdet_x [concat [xs XM1 S] [xs XM2 S] [xs XM3 D]]
+    track $y_vdet [tcl::mathfunc::min {*}$vdet_x] [tcl::mathfunc::max {*}$vdet_x]
     stack 0.6 $track(vss) 3 4
     drop 0.6 $y_vss 1 $track(vss) 3
 
     foreach name {XD1 XD2} {
-        sd_to $name D $track(vss)
-        sd_to $name S $track(vss)
+        connect $name D $track(vss)
+        connect $name S $track(vss)
         gate_to $name $track(vss)
     }
     foreach name {XM1 XM2} net {outp outn} {
-        sd_pad $name D
-        drop [px $name D] [py $name D] 2 $y_vdd 1
-        sd_to $name S $y_vdet
+        connect_rail $name D $y_vdd
+        connect $name S $y_vdet
         gate_to $name $track($net)
     }
-    sd_to XM3 D $y_vdet
-    sd_to XM3 S $track(vss)
+    connect XM3 D $y_vdet
+    connect XM3 S $track(vss)
     gate_to XM3 $track(vbn)
 
     foreach net {vbn outn outp} {
         port_label $net metal3 0.05 [expr {$track($net) - 0.15}] 0.3 [expr {$track($net) + 0.15}]
     }
-    port_label vdet metal3 [px XM1 S] [expr {$y_vdet - 0.15}] [expr {[px XM1 S] + 0.25}] [expr {$y_vdet + 0.15}]
+    set x [lindex [xs XM1 S] 0]
+    port_label vdet metal3 $x [expr {$y_vdet - 0.15}] [expr {$x + 0.25}] [expr {$y_vdet + 0.15}]
     port_label vdd metal1 0.05 [expr {$y_vdd - 0.3}] 0.3 [expr {$y_vdd + 0.3}]
     port_label vss metal1 0.05 [expr {$y_vss - 0.3}] 0.3 [expr {$y_vss + 0.3}]
 }
