@@ -729,7 +729,8 @@ proc draw_detector {} {
     set w_max [expr {max([lindex $size(DM1) 0], [lindex $size(DM3) 0])}]
     set y_vss 0.4
     set y0 1.4
-    foreach net {vss vbn outn outp} {
+    # empty tracks part the two inputs, as in the composite
+    foreach net {vss vbn - outn - - outp} {
         set track($net) $y0
         set y0 [expr {$y0 + $pitch}]
     }
