@@ -93,6 +93,14 @@ steps the input common mode by 100 mV at each corner. These benches carry no
 row, so the sign-off does not run them. `make signoff` runs the whole
 sign-off, as CI does.
 
+`make layout` draws the core (gm_composite and cmfb_detector) with Magic
+from layout/core.tcl into build/layout, `make core` checks its DRC, LVS and
+extraction against signoff/foygm_core.toml and writes the C-only netlists to
+build/extracted, and `make layout-png` draws doc/core_layout.png from the GDS.
+The device sizes of the core are one table at the top of layout/core.tcl,
+which must follow every change of size in circuit/gm_composite.sp and
+circuit/cmfb_detector.sp.
+
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
