@@ -5,27 +5,25 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # ------------------------------------------------------------------------------
-# Device sizes (total W, L, fingers), as in the schematics
+# Device sizes, total W and L in um and fingers, as in the schematics
 # ------------------------------------------------------------------------------
+# Each row stands for the copies named beside it.
 
-array set size {
-    M1      {1    1     1}
-    M13     {2    0.5   1}
-    M21     {1    0.13  1}
-    M22     {0.5  0.13  1}
-    M17     {0.5  0.13  1}
-    M5      {4    2     2}
-    M6      {2    0.13  1}
-    M8      {6    0.13  2}
-    M24     {0.5  0.13  1}
-    M9      {7    2     1}
-    M10     {1    2     1}
-    C1      {3.1  3.1}
-    DM1     {2    1     1}
-    DM3     {1    2     1}
-}
+set size(M1)   {1    1     1}    ;# pairs M1 to M4 and the end dummies
+set size(M13)  {2    0.5   1}    ;# cascodes M13 to M16
+set size(M17)  {0.5  0.13  1}    ;# drain clamps M17 to M20
+set size(M21)  {1    0.13  1}    ;# cascode gate switches
+set size(M22)  {0.5  0.13  1}
+set size(M5)   {4    2     2}    ;# tail
+set size(M6)   {2    0.13  1}    ;# tail steering M6 and M7
+set size(M8)   {6    0.13  2}    ;# load switch
+set size(M24)  {0.5  0.13  1}    ;# load gate switches M24 to M27
+set size(M9)   {7    2     1}    ;# fixed loads M9 and M11
+set size(M10)  {1    2     1}    ;# controlled loads M10 and M12
+set size(C1)   {3.1  3.1}        ;# phase advance C1 to C4
+set size(DM1)  {2    1     1}    ;# detector pair
+set size(DM3)  {1    2     1}    ;# detector tail
 
-# copies of the rows above
 foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
                    M18 M17 M19 M17 M20 M17 M7 M6 M25 M24 M26 M24 M27 M24
                    M11 M9 M12 M10 DM2 DM1} {
@@ -39,7 +37,7 @@ foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
 set pitch       0.6     ;# metal3 track pitch
 set track_width 0.3
 set signal_width 0.2     ;# inputs and outputs
-set out_dir     [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir     build/layout
 
 proc snap {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -101,11 +99,11 @@ proc port_label {name layer x1 y1 x2 y2} {
 # A device is placed with its gate contact row at y (gate) and its centre at x.
 # pin(NAME,T) holds the centre of terminal T (D0 S1 D2 ... and G) in the cell.
 
-array set info {}
+array set child_cache {}
 
 proc child_info {def} {
-    global info edit_cell
-    if {[info exists info($def)]} { return $info($def) }
+    global child_cache edit_cell
+    if {[info exists child_cache($def)]} { return $child_cache($def) }
     load $def
     select top cell
     set result [list bbox [box values]]
@@ -116,7 +114,7 @@ proc child_info {def} {
         }
     }
     load $edit_cell
-    set info($def) $result
+    set child_cache($def) $result
     return $result
 }
 
@@ -207,7 +205,6 @@ proc end_jog {name} {
     return [expr {[px $name $last] - [px $name G] + 0.5}]
 }
 
-# Direction from the channel towards a terminal's own gate row, +1 or -1
 # metal2 pad of a source or drain, lengthened away from the gate to reach
 # the minimum area
 proc sd_pad {name t} {
@@ -300,15 +297,15 @@ proc draw_unit {} {
     load gm_unit
     units microns
 
-    # device widths that set the rows
-    set w_tail  [expr {max([lindex $size(M5) 0] / double([lindex $size(M5) 2]), [lindex $size(M6) 0])}]
-    set w_in    [lindex $size(M1) 0]
-    set w_cas   [lindex $size(M13) 0]
-    set w_pmos  0
-    foreach key {M9 M10 M8 M17 M21 M24} {
+    # finger widths that set the rows
+    foreach key {M1 M13 M17 M5 M6 M8 M9 M10 M21 M24} {
         lassign $size($key) total length fingers
-        set w_pmos [expr {max($w_pmos, $total / double($fingers))}]
+        set finger($key) [expr {$total / double($fingers)}]
     }
+    set w_tail  [expr {max($finger(M5), $finger(M6))}]
+    set w_in    $finger(M1)
+    set w_cas   $finger(M13)
+    set w_pmos  [expr {max($finger(M9), $finger(M10), $finger(M8), $finger(M21), $finger(M24))}]
 
     # row heights, bottom to top
     set y_vss       0.4
@@ -324,7 +321,7 @@ proc draw_unit {} {
     set y_in_gate   [expr {$y0 + 0.8}]
     set y_cas_gate  [expr {$y_in_gate + 0.55 + $w_in + $w_cas + 1.6}]
     set upper_names {vss vdd vbp vcmfb vcas cg selb sel lgc lgf - outn - - outp}
-    set y_clamp_gate [expr {$y_cas_gate + 1.7}]
+    set y_clamp_gate [expr {$y_cas_gate + 1.2 + $finger(M17)}]
     set y_ntap      [expr {$y_clamp_gate + 0.9}]
     set y0          [expr {$y_ntap + 0.9}]
     foreach net $upper_names {
@@ -357,7 +354,7 @@ proc draw_unit {} {
         if {[lindex $size($key) 1] < 0.44} { error "$key is too short for its gate line" }
     }
 
-    # ---- input row: end dummies and the interleaved pairs ----
+    # input row: end dummies and the interleaved pairs
     # A short cascode leaves no room for its gate line between drain and
     # source, so that line jogs out past the drain, and the pairs spread.
     set half_cas [expr {([lindex $size(M13) 1] + 0.38) / 2.0}]
@@ -370,7 +367,7 @@ proc draw_unit {} {
         incr k
     }
 
-    # ---- cascode row, each source over its pair drain ----
+    # cascode row, each source over its pair drain
     foreach name {XM13 XM15 XM16 XM14} below {XM1 XM3 XM4 XM2} key {M13 M15 M16 M14} {
         set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
         device $name sg13_lv_nmos $key [expr {[px $below D] - $half}] $y_cas_gate top
@@ -381,7 +378,7 @@ proc draw_unit {} {
     }
     set x_switch_end $x
 
-    # ---- tail row, packed from the left ----
+    # tail row, packed from the left
     # Every line that rises from this row into the lower channel keeps clear
     # of the dummies' lines, which cross the whole channel, and the switch
     # drains, which reach the tailm and taild tracks, keep clear of the pair
@@ -427,7 +424,7 @@ proc draw_unit {} {
         set x [expr {$centre + $right + 0.6}]
     }
 
-    # ---- clamps just over the cascodes, each drain on its column ----
+    # clamps just over the cascodes, each drain on its column
     # The clamps sit in their own small well so the drain columns stay short.
     foreach name {XM17 XM19 XM20 XM18} column {XM1 XM3 XM4 XM2} key {M17 M19 M20 M18} {
         set half [expr {([lindex $size($key) 1] + 0.38) / 2.0}]
@@ -440,7 +437,7 @@ proc draw_unit {} {
     rect nsc [expr {$x_well + 0.4}] [expr {$y_ntap - 0.08}] [expr {$x_well_end - 0.4}] [expr {$y_ntap + 0.08}]
     rect metal1 [expr {$x_well + 0.3}] [expr {$y_ntap - 0.15}] [expr {$x_well_end - 0.3}] [expr {$y_ntap + 0.15}]
 
-    # ---- pmos row: switches and loads ----
+    # pmos row: switches and loads
     set x [expr {$x_switch_end + 0.4}]
     foreach name {XM21 XM25 XM27} key {M21 M25 M27} {
         set x [place_switch $name sg13_lv_pmos $key $x $y_pmos_gate bottom]
@@ -457,7 +454,7 @@ proc draw_unit {} {
     }
     set unit_width [snap [expr {$x + 0.3}]]
 
-    # ---- rails and taps ----
+    # rails and taps
     rect metal1 0 [expr {$y_vss - 0.4}] $unit_width [expr {$y_vss + 0.4}]
     rect psd 0.3 [expr {$y_vss - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vss + 0.2}]
     rect psc 0.4 [expr {$y_vss - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vss + 0.08}]
@@ -466,7 +463,7 @@ proc draw_unit {} {
     rect nsc 0.4 [expr {$y_vdd - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vdd + 0.08}]
     rect nwell 0 [expr {$y_pmos_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
 
-    # ---- buses across the unit ----
+    # buses across the unit
     foreach net {inp inn} { bus metal3 $lower($net) 0 $unit_width $signal_width }
     foreach net {outp outn} { bus metal3 $upper($net) 0 $unit_width $signal_width }
     bus metal3 $lower(vbn) 0 $unit_width
@@ -475,7 +472,7 @@ proc draw_unit {} {
     # lower vss track is local
     track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
 
-    # ---- left zone straps ----
+    # left zone straps
     foreach y [list $lower(vss) $upper(vss) $top(vss)] { stack $x_vss $y 3 4 }
     drop $x_vss $y_vss 1 $top(vss) 3
     drop $x_vdd $upper(vdd) 3 $y_vdd 1
@@ -486,7 +483,7 @@ proc draw_unit {} {
     stack $x_selb $upper(selb) 3 4
     vwire metal4 $x_selb $lower(selb_l) $top(sel4b)
 
-    # ---- tail row wiring ----
+    # tail row wiring
     connect XM5 S $lower(tail)
     connect_rail XM5 D $y_vss
     gate_to XM5 $lower(vbn) $gate_jog(XM5)
@@ -501,7 +498,7 @@ proc draw_unit {} {
     track $lower(sel_l)  $x_sel [expr {[px XM6 G] + $gate_jog(XM6)}]
     track $lower(selb_l) $x_selb [expr {[px XM7 G] + $gate_jog(XM7)}]
 
-    # ---- input row wiring ----
+    # input row wiring
     foreach name {XD1 XD2} {
         sd_to $name D $lower(vss)
         sd_to $name S $lower(vss)
@@ -520,7 +517,7 @@ proc draw_unit {} {
     track $lower(tailm) [tcl::mathfunc::min {*}$tailm_x] [tcl::mathfunc::max {*}$tailm_x]
     track $lower(taild) [tcl::mathfunc::min {*}$taild_x] [tcl::mathfunc::max {*}$taild_x]
 
-    # ---- drain columns: pair drain, cascode source, clamp drain ----
+    # drain columns: pair drain, cascode source, clamp drain
     foreach pair {XM1 XM3 XM4 XM2} cascode {XM13 XM15 XM16 XM14} clamp {XM17 XM19 XM20 XM18} {
         set x [px $pair D]
         foreach {name t} [list $pair D $cascode S $clamp D] { sd_pad $name $t }
@@ -530,7 +527,7 @@ proc draw_unit {} {
         vwire metal4 $x [py $pair D] [py $clamp D]
     }
 
-    # ---- cascode row wiring ----
+    # cascode row wiring
     sd_to XM13 D $upper(outn)
     sd_to XM14 D $upper(outp)
     sd_to XM15 D $upper(vdd)
@@ -545,13 +542,13 @@ proc draw_unit {} {
         gate_to $name $upper($gate) [end_jog $name]
     }
 
-    # ---- clamp wiring, the well tap on the first clamp's source ----
+    # clamp wiring, the well tap on the first clamp's source
     foreach clamp {XM17 XM18} { gate_to $clamp $upper(sel) [end_jog $clamp] }
     foreach clamp {XM19 XM20} { gate_to $clamp $upper(selb) [end_jog $clamp] }
     foreach clamp {XM17 XM18 XM19 XM20} { sd_to $clamp S $upper(vdd) }
     stack [px XM17 S] $y_ntap 1 4
 
-    # ---- pmos row wiring ----
+    # pmos row wiring
     connect XM21 D $upper(cg)
     connect XM21 S $upper(vcas)
     gate_to XM21 $upper(selb) [end_jog XM21]
@@ -571,14 +568,14 @@ proc draw_unit {} {
     set src_x [concat [xs XM8 D] [xs XM12 S]]
     track $y_src [tcl::mathfunc::min {*}$src_x] [tcl::mathfunc::max {*}$src_x]
 
-    # ---- local tracks of the upper channel ----
+    # local tracks of the upper channel
     track $upper(cg)   [expr {[px XM13 G] + $cas_jog}] [tcl::mathfunc::max {*}[xs XM21 D]]
     track $upper(sel)  $x_sel [px XM12 G]
     track $upper(selb) $x_selb [px XM8 G]
     track $upper(lgf)  [lindex [xs XM24 D] 0] [px XM11 G]
     track $upper(lgc)  [lindex [xs XM26 D] 0] [px XM12 G]
 
-    # ---- phase-advance capacitors over the tail row ----
+    # phase-advance capacitors over the tail row
     # Bottom plates reach their drain columns on metal5 straps that never
     # cross. The top plates of each input pair share one TopMetal1 bar, which
     # lands between the two capacitors on a metal4 line up to the input bus;
@@ -631,7 +628,7 @@ proc draw_unit {} {
         rect metal6 $x_centre($left) [expr {$y_cap - 0.82}] $x_centre($right) [expr {$y_cap + 0.82}]
     }
 
-    # ---- names of inner nets, for the extracted netlist ----
+    # names of inner nets, for the extracted netlist
     foreach pair {XM1 XM3 XM4 XM2} net {dn dd3 dd4 dp} {
         net_label $net metal4 [px $pair D] [py $pair D]
     }
@@ -643,7 +640,7 @@ proc draw_unit {} {
     net_label lgc metal3 [lindex [xs XM26 D] 0] $upper(lgc)
     net_label src metal3 [lindex [xs XM8 D] 0] $y_src
 
-    # ---- ports ----
+    # ports
     foreach net {inp inn vbn} { port_label $net metal3 0.05 [expr {$lower($net) - 0.15}] 0.3 [expr {$lower($net) + 0.15}] }
     foreach net {vbp vcmfb vcas outn outp} { port_label $net metal3 0.05 [expr {$upper($net) - 0.15}] 0.3 [expr {$upper($net) + 0.15}] }
     port_label vdd metal1 0.05 [expr {$y_vdd - 0.3}] 0.3 [expr {$y_vdd + 0.3}]
