@@ -789,6 +789,8 @@ draw_detector
 
 file mkdir $out_dir
 cd $out_dir
+load gm_composite
+catch {cellname delete (UNNAMED)}
 writeall force
 foreach cell {gm_composite cmfb_detector} {
     load $cell
