@@ -4,13 +4,15 @@
 * ==============================================================================
 * The whole filter of the fixture loads the bias, at code 0 with test mode
 * off. Each case ramps vdd and vddio from 0 V and prints the time from the end
-* of the ramp until the voltage on rbias last leaves a 2% band around its
-* conducting value. The conducting value comes from an operating point at full
-* supply and must exceed 30 mV, so a core stuck at zero current cannot pass. A
-* core that never settles prints the whole 20 us after the ramp. The 1 us ramp
-* can start the core by coupling alone, so the 1 ms ramp shows the start-up
-* leg. Each ramp runs with 1 fF and with 20 pF, the largest capacitance allowed
-* on the rbias pin.
+* of the ramp until the supply current last leaves a 2% band around its
+* conducting value. The 88 unit tails draw most of that current, so it shows
+* the lock itself, while the pin voltage only shows the start-up leg. The
+* conducting value comes from an operating point at full supply and must
+* exceed 1 mA, so a lock stuck at zero current cannot pass. A lock that never
+* settles prints the whole 20 us after the ramp. The 1 us ramp can start the
+* bias by coupling alone, so the 1 ms ramp shows the start-up leg. Each ramp
+* runs with 1 fF and with 20 pF, the largest capacitance allowed on the rbias
+* pin.
 
 .include fixture.sp
 .option method=gear reltol=1e-4
@@ -24,17 +26,20 @@ Vsn    srcn   vcm    dc 0
 * ------------------------------------------------------------------------------
 
 .control
-save rbias vdd vddio
+save rbias vdd vddio vdd#branch
 op
-let final = v(rbias)
+let final = -i(vdd)
+let pin = v(rbias)
 let high = v(vdd)
 let highio = v(vddio)
 set finalv = "$&final"
+set pinv = "$&pin"
 set highv = "$&high"
 set highiov = "$&highio"
 setplot const
 let final = $finalv
-let floor = 30m
+let pin = $pinv
+let floor = 1m
 let ramps = vector(4)
 let ramps[0] = 1u
 let ramps[1] = 1u
@@ -63,7 +68,7 @@ while case lt 4
   tran 2n $&stop 0 $&step
 
   * last time outside the band
-  let away = abs(v(rbias) - final) gt 0.02 * final
+  let away = abs(-i(vdd) - final) gt 0.02 * final
   let settle = 1e6 * (vecmax(away * time) - ramp)
   if settle lt 0
     let settle = 0
@@ -77,7 +82,7 @@ while case lt 4
   let late = time gt stop - window
   let top = vecmax(v(rbias) * late)
   let bottom = vecmin(v(rbias) * late + top * (1 - late))
-  let ripple = 100 * (top - bottom) / final
+  let ripple = 100 * (top - bottom) / pin
   echo "ripple_pct = $&ripple"
 
   destroy
