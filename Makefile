@@ -6,7 +6,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 CONFIG  := signoff/foygm.toml
 
-.PHONY: setup test filter composite codestep cmstep signoff clean
+.PHONY: setup test filter composite codestep cmstep core signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -49,6 +49,11 @@ cmstep: setup
 	signoff sim $(CONFIG) cmstep --corner tt
 	signoff sim $(CONFIG) cmstep --corner ss_cold
 	signoff sim $(CONFIG) cmstep --corner ff_hot
+
+core: setup
+	signoff sim $(CONFIG) core --corner tt --samples 0
+	signoff sim $(CONFIG) core --corner ss_cold --samples 0
+	signoff sim $(CONFIG) core --corner ff_hot --samples 0
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -88,8 +88,10 @@ make test      # tests of the measurement scripts
 ```
 
 `make composite` characterises one composite at tt and ff_hot,
-`make codestep` steps the code from 3 to 4 at ss_cold, and `make cmstep`
-steps the input common mode by 100 mV at each corner. These benches carry no
+`make codestep` steps the code from 3 to 4 at ss_cold, `make cmstep` steps
+the input common mode by 100 mV at each corner, and `make core` closes one
+composite on its own outputs (the damping connection) and prints the code
+ratio of its f-3dB at each corner. These benches carry no
 row, so the sign-off does not run them. `make signoff` runs the whole
 sign-off, as CI does.
 
