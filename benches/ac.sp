@@ -29,11 +29,22 @@ while code >= 0
   alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
   alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
   alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
-  ac dec 200 100k 200meg
+  ac dec 40 1meg 100meg
   let h = db(v(outp) - v(outn))
   let passband = h[0]
-  let corner = passband - 3
-  meas ac fc when h = $&corner fall = 1
+
+  * The dB response is too curved near f-3dB for meas to interpolate it
+  * linearly at 40 points a decade (up to 0.2 % of error). The eighth root of
+  * |H0 / H|^2 - 1 is f / f-3dB for a Butterworth response, so it is found
+  * on that instead, at the level that is 3 dB down.
+  let shape = abs(10 ^ ((passband - h) / 10) - 1) ^ 0.125
+  let corner = (10 ^ 0.3 - 1) ^ 0.125
+  let fc = 0
+  meas ac fc when shape = $&corner rise = 1
+  if fc <= 0
+    echo "ac.sp: no f-3dB found at code $&code"
+    quit 1
+  end
   let hmax = vecmax(h)
   let f3[code] = fc
   let peak[code] = hmax - passband

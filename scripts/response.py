@@ -49,7 +49,7 @@ def main():
         figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
         for code, (frequency, gain) in responses.items():
             axes.semilogx(frequency / 1e6, gain, label=f"code {code}")
-        axes.set(xlabel="frequency (MHz)", ylabel="gain (dB)", ylim=(-60, 5), xlim=(1, 200),
+        axes.set(xlabel="frequency (MHz)", ylabel="gain (dB)", ylim=(-60, 5), xlim=(1, 100),
                  title=f"foygm response, schematic, {args.corner}")
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7, ncol=2)
