@@ -32,7 +32,9 @@ made each one is named.
      - Bench cmfb_loop, all four loops at codes 0 and 7 at every corner,
        printing the phase margin (88 to 116 degrees in the whole sign-off
        run) and the settled common-mode error from the operating point
-       (-32 to 6 mV, so the 30 mV budget is missed by 2 mV at ss_cold). The common-mode step run
+       (-32 to 6 mV, so the 30 mV budget is missed by 2 mV at ss_cold). The
+       project's own row cm_error holds that error to 30 mV in bench cmerror
+       (-32.0 to 6.3 mV at the three corners, pending). The common-mode step run
        (`make cmstep`) steps the input common mode by 100 mV. At tt every
        node stays within 33 mV of vcm and settles within 17 mV.
    * - R2

@@ -61,20 +61,23 @@ listed, with their figures, in signoff/pending.
 | sequencer_bench, sequencer_reset | sequencer | 0 | not built | | | |
 | flow_setup, flow_hold, flow_routing | flow | 0 | not built | | | |
 
-Two rows are the project's own, from the second review of the plan.
+Three rows are the project's own, from the reviews of the plan.
 
 | row | figure | limit | tt | every corner | source | command |
 |---|---|---|---|---|---|---|
 | ibuf_below_vdd | testmode.ibuf_headroom_mv | at least 0 mV | 750 | 700 | schematic | as pad_gain |
 | rbias_pin_ripple | startup.ripple_pct | at most 1 % | 0.00001 | 0.0003 | schematic | as startup |
+| cm_error | cmerror.cm_error_mv | -30 to 30 mV | -6.76 | -32.0 to 6.3, missed | schematic | `signoff sim signoff/foygm.toml cmerror --corner tt --samples 0` |
 
-All figures come from one whole run, `signoff run signoff/foygm.toml`, of the
-schematic at rbias = 11.4 kohm; it took 28.5 minutes on 8 cores. "every
-corner" is the worst over tt, ss_cold and ff_hot, and for drift over 1.08 and
-1.32 V and -20 and 85 C at each of them.
+All figures except cm_error come from one whole run, `signoff run
+signoff/foygm.toml`, of the schematic at rbias = 11.4 kohm; it took 28.5
+minutes on 8 cores. The cm_error figures come from `signoff sim` of bench
+cmerror at each corner, after that run. "every corner" is the worst over tt,
+ss_cold and ff_hot, and for drift over 1.08 and 1.32 V and -20 and 85 C at
+each of them.
 
 doc/response_tt.png shows the response at every code at tt. It is generated
-by scripts/response.py from the ac bench of the whole run above, and
+by scripts/response.py from `signoff sim` of the ac bench at tt, and
 `make filter` draws it again from a new run.
 
 ## 3. Use
