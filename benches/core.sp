@@ -3,9 +3,15 @@
 * core.sp    f-3dB of the damping connection at every code
 * ==============================================================================
 * The composite is connected as the damping composite of a biquad, so each
-* side sees G + s C and the f-3dB is G / (2 pi C). Excess phase of the
-* composite moves it by about 1.1 % per degree at the top code, which a
-* unity-gain frequency would not show.
+* side sees G + s C and the f-3dB is G / (2 pi C). Excess phase raises it, by
+* about 1.4 % per degree at the top code (10 fF on every cascode source, 1.2
+* degrees at 40 MHz, raised it 1.6 % at tt), which a unity-gain frequency would
+* not show.
+*
+* Each input here is also the output that its opposite drain feeds, so a
+* capacitor from an input onto that drain returns its current to the same node
+* in a unit that is on. It shows only as capacitance of the idle units (5 fF
+* on every unit moved code 0 by -1.2 % at tt and the top code by 0.1 %).
 
 .include ../circuit/gm_composite.sp
 .include ../circuit/cmfb_detector.sp
