@@ -36,7 +36,7 @@ XM10  n2    n2    vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1
 * ------------------------------------------------------------------------------
 
 XM11  vcmfb n2    vss   vss  sg13_lv_nmos w=8u    l=2u    ng=8   $ eight times XM10, sets the loop gain
-XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ fixed share of the diode current
+XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=1   $ fixed share, so the servo balances at the loads' own current
 
 * diode, 22 fingers of the controlled load, 31 uA for about 4 kohm on vcmfb,
 * ratio 3 to 66 loads at code 7
