@@ -45,6 +45,10 @@ proc rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
                [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
     paint $layer
+    if {$layer eq "metal4"} {
+        lappend ::metal4_boxes [list [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+                                     [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]]
+    }
 }
 
 proc hwire {layer y x1 x2 {width 0.2}} {
@@ -80,6 +84,29 @@ proc drop {x y1 from1 y2 from2} {
     stack $x $y1 $from1 4
     stack $x $y2 $from2 4
     vwire metal4 $x $y1 $y2
+}
+
+# vertical metal5 line between two points, over the metal4 lines it crosses
+proc drop5 {x y1 from1 y2 from2} {
+    stack $x $y1 $from1 5
+    stack $x $y2 $from2 5
+    vwire metal5 $x $y1 $y2
+}
+
+# whether a metal4 line at x from y1 to y2, stacks included, keeps its
+# spacing to every metal4 shape drawn so far
+set metal4_boxes [list]
+
+proc metal4_free {x y1 y2} {
+    set lo [expr {min($y1,$y2) - 0.36}]
+    set hi [expr {max($y1,$y2) + 0.36}]
+    foreach shape $::metal4_boxes {
+        lassign $shape bx1 by1 bx2 by2
+        if {$by2 + 0.25 <= $lo || $by1 - 0.25 >= $hi} continue
+        if {$bx2 + 0.25 <= $x - 0.1 || $bx1 - 0.25 >= $x + 0.1} continue
+        return 0
+    }
+    return 1
 }
 
 proc net_label {name layer x y} {
@@ -199,6 +226,18 @@ proc xs {name role} {
     return $result
 }
 
+# terminal x of a device centred at x, before it is drawn: role D, S or G
+proc term_xs {key x role} {
+    lassign $::size($key) total length fingers
+    set step [expr {$length + 0.38}]
+    if {$role eq "G"} { return [list [expr {$x + (0.5 - $fingers / 2.0) * $step}]] }
+    set result [list]
+    for {set k [expr {$role eq "D" ? 0 : 1}]} {$k <= $fingers} {incr k 2} {
+        lappend result [expr {$x + ($k - $fingers / 2.0) * $step}]
+    }
+    return $result
+}
+
 # gate jog that clears the last source or drain of a short device
 proc end_jog {name} {
     set last [lindex $::pin($name,terms) end-1]
@@ -218,6 +257,11 @@ proc sd_pad {name t} {
 proc sd_to {name t y_track} {
     sd_pad $name $t
     drop [px $name $t] [py $name $t] 2 $y_track 3
+}
+
+proc sd_to5 {name t y_track} {
+    sd_pad $name $t
+    drop5 [px $name $t] [py $name $t] 2 $y_track 3
 }
 
 proc connect {name role y_track} {
@@ -248,20 +292,14 @@ proc gate_to {name y_track {jog 0}} {
     drop $x $y $layer $y_track 3
 }
 
-# the point of lo..hi farthest from every x in taken
+# the first point of lo..hi at least 0.5 from every x in taken
 proc clear_x {lo hi taken} {
-    set best $lo
-    set best_gap -1
     for {set x $lo} {$x <= $hi} {set x [expr {$x + 0.05}]} {
         set gap 1e9
         foreach t $taken { set gap [expr {min($gap, abs($x - $t))}] }
-        if {$gap > $best_gap} {
-            set best_gap $gap
-            set best $x
-        }
+        if {$gap >= 0.5} { return [snap $x] }
     }
-    if {$best_gap < 0.45} { error "no clear place between $lo and $hi" }
-    return [snap $best]
+    error "no clear place between $lo and $hi"
 }
 
 proc track {y x1 x2} {
@@ -305,7 +343,8 @@ proc draw_unit {} {
     set w_tail  [expr {max($finger(M5), $finger(M6))}]
     set w_in    $finger(M1)
     set w_cas   $finger(M13)
-    set w_pmos  [expr {max($finger(M9), $finger(M10), $finger(M8), $finger(M21), $finger(M24))}]
+    set w_load   [expr {max($finger(M9), $finger(M10))}]
+    set w_switch [expr {max($finger(M8), $finger(M21), $finger(M24))}]
 
     # row heights, bottom to top
     set y_vss       0.4
@@ -328,9 +367,12 @@ proc draw_unit {} {
         set upper($net) $y0
         set y0 [expr {$y0 + $pitch}]
     }
-    set y_pmos_gate [expr {$y0 + 0.8}]
-    set y_src       [expr {$y_pmos_gate + 0.55 + $w_pmos + 0.9}]
-    set y_vdd       [expr {$y_src + 0.9}]
+    set y_load_gate [expr {$y0 + 0.8}]
+    set y_src       [expr {$y_load_gate + 0.55 + $w_load + 0.9}]
+    set y_sel_top   [expr {$y_src + $pitch}]
+    set y_selb_top  [expr {$y_sel_top + $pitch}]
+    set y_switch_gate [expr {$y_selb_top + 1.0}]
+    set y_vdd       [expr {$y_switch_gate + 0.55 + $w_switch + 0.9}]
     set top_names   {vss sel1 sel1b sel2 sel2b sel4 sel4b}
     set y0          [expr {$y_vdd + 1.0}]
     foreach net $top_names {
@@ -437,52 +479,6 @@ proc draw_unit {} {
     rect nsc [expr {$x_well + 0.4}] [expr {$y_ntap - 0.08}] [expr {$x_well_end - 0.4}] [expr {$y_ntap + 0.08}]
     rect metal1 [expr {$x_well + 0.3}] [expr {$y_ntap - 0.15}] [expr {$x_well_end - 0.3}] [expr {$y_ntap + 0.15}]
 
-    # pmos row: switches and loads
-    set x [expr {$x_switch_end + 0.4}]
-    foreach name {XM21 XM25 XM27} key {M21 M25 M27} {
-        set x [place_switch $name sg13_lv_pmos $key $x $y_pmos_gate bottom]
-    }
-    set half8 [expr {[lindex $size(M8) 2] * ([lindex $size(M8) 1] + 0.38) / 2.0}]
-    set x [expr {$x + $half8 + 0.34}]
-    device XM8 sg13_lv_pmos M8 $x $y_pmos_gate bottom
-    set x [expr {$x + $half8 + 0.5}]
-    foreach name {XM10 XM9 XM11 XM12} key {M10 M9 M11 M12} {
-        set half [expr {[lindex $size($key) 2] * ([lindex $size($key) 1] + 0.38) / 2.0 + 0.34}]
-        set x [expr {$x + $half}]
-        device $name sg13_lv_pmos $key $x $y_pmos_gate bottom
-        set x [expr {$x + $half + 0.6}]
-    }
-    set unit_width [snap [expr {$x + 0.3}]]
-
-    # rails and taps
-    rect metal1 0 [expr {$y_vss - 0.4}] $unit_width [expr {$y_vss + 0.4}]
-    rect psd 0.3 [expr {$y_vss - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vss + 0.2}]
-    rect psc 0.4 [expr {$y_vss - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vss + 0.08}]
-    rect metal1 0 [expr {$y_vdd - 0.4}] $unit_width [expr {$y_vdd + 0.4}]
-    rect nsd 0.3 [expr {$y_vdd - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vdd + 0.2}]
-    rect nsc 0.4 [expr {$y_vdd - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vdd + 0.08}]
-    rect nwell 0 [expr {$y_pmos_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
-
-    # buses across the unit
-    foreach net {inp inn} { bus metal3 $lower($net) 0 $unit_width $signal_width }
-    foreach net {outp outn} { bus metal3 $upper($net) 0 $unit_width $signal_width }
-    bus metal3 $lower(vbn) 0 $unit_width
-    foreach net {vss vdd vbp vcmfb vcas} { bus metal3 $upper($net) 0 $unit_width }
-    foreach net $top_names { bus metal3 $top($net) 0 $unit_width }
-    # lower vss track is local
-    track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
-
-    # left zone straps
-    foreach y [list $lower(vss) $upper(vss) $top(vss)] { stack $x_vss $y 3 4 }
-    drop $x_vss $y_vss 1 $top(vss) 3
-    drop $x_vdd $upper(vdd) 3 $y_vdd 1
-    stack $x_sel  $lower(sel_l) 3 4
-    stack $x_sel  $upper(sel) 3 4
-    vwire metal4 $x_sel $lower(sel_l) $top(sel4b)
-    stack $x_selb $lower(selb_l) 3 4
-    stack $x_selb $upper(selb) 3 4
-    vwire metal4 $x_selb $lower(selb_l) $top(sel4b)
-
     # tail row wiring
     connect XM5 S $lower(tail)
     connect_rail XM5 D $y_vss
@@ -548,33 +544,6 @@ proc draw_unit {} {
     foreach clamp {XM17 XM18 XM19 XM20} { sd_to $clamp S $upper(vdd) }
     stack [px XM17 S] $y_ntap 1 4
 
-    # pmos row wiring
-    connect XM21 D $upper(cg)
-    connect XM21 S $upper(vcas)
-    gate_to XM21 $upper(selb) [end_jog XM21]
-    foreach name {XM25 XM27} drain {lgf lgc} {
-        connect $name D $upper($drain)
-        connect_rail $name S $y_vdd
-        gate_to $name $upper(sel) [end_jog $name]
-    }
-    gate_to XM8 $upper(selb)
-    connect XM8 D $y_src
-    connect_rail XM8 S $y_vdd
-    foreach name {XM9 XM10 XM11 XM12} output {outp outp outn outn} gate {lgf lgc lgf lgc} {
-        connect $name S $y_src
-        connect $name D $upper($output)
-        gate_to $name $upper($gate)
-    }
-    set src_x [concat [xs XM8 D] [xs XM12 S]]
-    track $y_src [tcl::mathfunc::min {*}$src_x] [tcl::mathfunc::max {*}$src_x]
-
-    # local tracks of the upper channel
-    track $upper(cg)   [expr {[px XM13 G] + $cas_jog}] [tcl::mathfunc::max {*}[xs XM21 D]]
-    track $upper(sel)  $x_sel [px XM12 G]
-    track $upper(selb) $x_selb [px XM8 G]
-    track $upper(lgf)  [lindex [xs XM24 D] 0] [px XM11 G]
-    track $upper(lgc)  [lindex [xs XM26 D] 0] [px XM12 G]
-
     # phase-advance capacitors over the tail row
     # Bottom plates reach their drain columns on metal5 straps that never
     # cross. The top plates of each input pair share one TopMetal1 bar, which
@@ -590,7 +559,7 @@ proc draw_unit {} {
     lassign $size(C1) cap_w cap_l
     set cap_half [expr {max($cap_w, $cap_l) / 2.0 + 0.6}]
     set y_cap [expr {$cap_half + 0.1}]
-    set x_cap [expr {[px XM1 D] + 0.2}]
+    set x_cap [expr {[px XM1 D] - 1.8}]
     set strap_y [expr {$y_cap + $cap_half + 0.45}]
     foreach name {XC2 XC4 XC3 XC1} column {XM1 XM3 XM4 XM2} landing {inn {} inp {}} {
         box values 0 0 0 0
@@ -614,19 +583,147 @@ proc draw_unit {} {
         set x_centre($name) $x_cap
         if {$landing ne ""} {
             set lo [expr {$x_cap + $cap_half + 0.55}]
-            set x [clear_x $lo [expr {$lo + 3.0}] $taken]
+            set x [clear_x $lo [expr {$lo + 5.0}] $taken]
             rect via5 [expr {$x - 0.31}] [expr {$y_cap - 0.31}] [expr {$x + 0.31}] [expr {$y_cap + 0.31}]
             via 4 $x $y_cap
             stack $x $lower($landing) 3 4
             vwire metal4 $x $y_cap $lower($landing)
             set x_cap [expr {$x + 0.55 + $cap_half}]
         } else {
-            set x_cap [expr {$x_cap + 2 * $cap_half + 2.0}]
+            set x_cap [expr {$x_cap + 2 * $cap_half + 0.6}]
         }
     }
     foreach {left right} {XC2 XC4 XC3 XC1} {
         rect metal6 $x_centre($left) [expr {$y_cap - 0.82}] $x_centre($right) [expr {$y_cap + 0.82}]
     }
+
+    # load row, packed from the left
+    # Its drain and gate lines drop into the upper channel, so each load
+    # slides right until they clear the lines that rise there from below.
+    set x 2.5
+    foreach name {XM10 XM9 XM11 XM12} key {M10 M9 M11 M12} output {outp outp outn outn} gate {lgc lgf lgf lgc} {
+        lassign $size($key) total length fingers
+        set half [expr {$fingers * ($length + 0.38) / 2.0 + 0.34}]
+        set centre [expr {$x + $half}]
+        while 1 {
+            set clear [metal4_free [term_xs $key $centre G] $upper($gate) $y_load_gate]
+            foreach line [term_xs $key $centre D] {
+                if {![metal4_free $line $upper($output) $y_load_gate]} { set clear 0 }
+            }
+            if {$clear} break
+            set centre [snap [expr {$centre + 0.05}]]
+        }
+        device $name sg13_lv_pmos $key $centre $y_load_gate bottom
+        if {abs([px $name G] - [term_xs $key $centre G]) > 0.01} { error "$name gate is not where expected" }
+        connect $name S $y_src
+        connect $name D $upper($output)
+        gate_to $name $upper($gate)
+        set x [expr {$centre + $half + 0.6}]
+    }
+    set load_end $x
+
+    # switch row over the loads
+    # The drains, and the source of M21, cross the load row on metal5 and
+    # land in the upper channel clear of its metal4 lines. The gates take sel
+    # and selb from two local tracks under the row, and M8 jogs its gate out
+    # to the left because its drains also drop.
+    set x 2.5
+    foreach name {XM21 XM25 XM27 XM8} key {M21 M25 M27 M8} {
+        lassign $size($key) total length fingers
+        set half [expr {$fingers * ($length + 0.38) / 2.0}]
+        set centre [expr {$x + $half + ($key eq "M8" ? 0.6 : 0.34)}]
+        while 1 {
+            set drains [term_xs $key $centre D]
+            set sources [term_xs $key $centre S]
+            set gate [term_xs $key $centre G]
+            switch $key {
+                M21 {
+                    set clear [expr {[metal4_free $drains $upper(cg) $upper(cg)]
+                        && [metal4_free $sources $upper(vcas) $upper(vcas)]
+                        && [metal4_free [expr {$sources + 0.5}] $y_selb_top $y_switch_gate]}]
+                }
+                M25 - M27 {
+                    set drain_net [expr {$key eq "M25" ? "lgf" : "lgc"}]
+                    set clear [expr {[metal4_free $drains $upper($drain_net) $upper($drain_net)]
+                        && [metal4_free [expr {$sources + 0.5}] $y_sel_top $y_switch_gate]}]
+                }
+                M8 {
+                    set clear [metal4_free [expr {[lindex $drains 0] - 0.5}] $y_selb_top $y_switch_gate]
+                    foreach line $drains {
+                        if {![metal4_free $line $y_src $y_switch_gate]} { set clear 0 }
+                    }
+                }
+            }
+            if {$clear} break
+            set centre [snap [expr {$centre + 0.05}]]
+        }
+        device $name sg13_lv_pmos $key $centre $y_switch_gate bottom
+        if {abs([px $name G] - $gate) > 0.01} { error "$name gate is not where expected" }
+        set x [expr {$centre + $half + 1.2}]
+    }
+    set switch_end $x
+
+    sd_to5 XM21 D $upper(cg)
+    sd_to5 XM21 S $upper(vcas)
+    gate_to XM21 $y_selb_top [end_jog XM21]
+    foreach name {XM25 XM27} drain {lgf lgc} {
+        sd_to5 $name D $upper($drain)
+        connect_rail $name S $y_vdd
+        gate_to $name $y_sel_top [end_jog $name]
+    }
+    gate_to XM8 $y_selb_top [expr {[px XM8 D0] - 0.5 - [px XM8 G]}]
+    connect XM8 D $y_src
+    connect_rail XM8 S $y_vdd
+    # The capacitor row must leave TopMetal1 space to the next unit's.
+    set cap_end [expr {$x_centre(XC1) - $x_centre(XC2) + $cap_w + 1.64}]
+    set unit_width [snap [expr {max($load_end + 0.3, $switch_end + 0.3, $x_switch_end + 0.3, $cap_end)}]]
+
+    # local tracks of the switch row
+    set src_x [concat [xs XM8 D] [xs XM10 S] [xs XM9 S] [xs XM11 S] [xs XM12 S]]
+    track $y_src [tcl::mathfunc::min {*}$src_x] [tcl::mathfunc::max {*}$src_x]
+    track $y_sel_top  $x_sel  [expr {[px XM27 G] + [end_jog XM27]}]
+    track $y_selb_top $x_selb [expr {max([px XM21 G] + [end_jog XM21], [px XM8 D0] - 0.5)}]
+
+    # rails and taps
+    rect metal1 0 [expr {$y_vss - 0.4}] $unit_width [expr {$y_vss + 0.4}]
+    rect psd 0.3 [expr {$y_vss - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vss + 0.2}]
+    rect psc 0.4 [expr {$y_vss - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vss + 0.08}]
+    rect metal1 0 [expr {$y_vdd - 0.4}] $unit_width [expr {$y_vdd + 0.4}]
+    rect nsd 0.3 [expr {$y_vdd - 0.2}] [expr {$unit_width - 0.3}] [expr {$y_vdd + 0.2}]
+    rect nsc 0.4 [expr {$y_vdd - 0.08}] [expr {$unit_width - 0.4}] [expr {$y_vdd + 0.08}]
+    rect nwell 0 [expr {$y_load_gate - 0.6}] $unit_width [expr {$y_vdd + 0.6}]
+
+    # buses across the unit
+    foreach net {inp inn} { bus metal3 $lower($net) 0 $unit_width $signal_width }
+    foreach net {outp outn} { bus metal3 $upper($net) 0 $unit_width $signal_width }
+    bus metal3 $lower(vbn) 0 $unit_width
+    foreach net {vss vdd vbp vcmfb vcas} { bus metal3 $upper($net) 0 $unit_width }
+    foreach net $top_names { bus metal3 $top($net) 0 $unit_width }
+    # lower vss track is local
+    track $lower(vss) 0.3 [expr {$unit_width - 0.3}]
+
+    # left zone straps
+    foreach y [list $lower(vss) $upper(vss) $top(vss)] { stack $x_vss $y 3 4 }
+    drop $x_vss $y_vss 1 $top(vss) 3
+    drop $x_vdd $upper(vdd) 3 $y_vdd 1
+    stack $x_sel  $lower(sel_l) 3 4
+    stack $x_sel  $upper(sel) 3 4
+    stack $x_sel  $y_sel_top 3 4
+    vwire metal4 $x_sel $lower(sel_l) $top(sel4b)
+    stack $x_selb $lower(selb_l) 3 4
+    stack $x_selb $upper(selb) 3 4
+    stack $x_selb $y_selb_top 3 4
+    vwire metal4 $x_selb $lower(selb_l) $top(sel4b)
+
+    # local tracks of the upper channel
+    set cg_x [list [expr {[px XM13 G] + $cas_jog}] [px XM22 D] [px XM21 D]]
+    set lgf_x [list [px XM24 D] [px XM9 G] [px XM11 G] [px XM25 D]]
+    set lgc_x [list [px XM26 D] [px XM10 G] [px XM12 G] [px XM27 D]]
+    track $upper(cg)   [tcl::mathfunc::min {*}$cg_x] [tcl::mathfunc::max {*}$cg_x]
+    track $upper(sel)  $x_sel [expr {[px XM26 G] + [end_jog XM26]}]
+    track $upper(selb) $x_selb [expr {[px XM22 G] + [end_jog XM22]}]
+    track $upper(lgf)  [tcl::mathfunc::min {*}$lgf_x] [tcl::mathfunc::max {*}$lgf_x]
+    track $upper(lgc)  [tcl::mathfunc::min {*}$lgc_x] [tcl::mathfunc::max {*}$lgc_x]
 
     # names of inner nets, for the extracted netlist
     foreach pair {XM1 XM3 XM4 XM2} net {dn dd3 dd4 dp} {
