@@ -72,7 +72,11 @@ XP7    i7 o7 f4 pbn pbp pcas pdd psel pselb 0 probepair
 XP8    i8 o8 f5 pbn pbp pcas pdd psel pselb 0 probepair
 
 .control
-let high = $vdd
+op
+let high = v(vdd)
+set highv = "$&high"
+setplot const
+let high = $highv
 
 * device lists, counted devices first and switches last
 set ondevices  = ( xm5  xm1  xm2  xm13 xm14 xm9  xm10 xm11 xm12 xm6  xm8  )
@@ -83,8 +87,7 @@ set offkinds   = ( nmos nmos nmos nmos nmos nmos )
 set offcounted = 5
 set names = ( bq1.gin bq1.gdmp bq1.gfb bq1.gfwd bq2.gin bq2.gdmp bq2.gfb bq2.gfwd )
 
-* the code pins start low, at code 0
-foreach code 0 7
+foreach code 7 0
   let level = high * ($code gt 0)
   alter @vc0[pwl] = [ 0 $&level 1 $&level ]
   alter @vc1[pwl] = [ 0 $&level 1 $&level ]
