@@ -31,9 +31,9 @@ XCODE  code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b
 * so the transistors sit about 2.4 % below the equations.
 
 XBQ1   inp  inn  midp midn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=46.0u wb=28.7u
++      wa=37.7u wb=22.2u
 XBQ2   midp midn outp outn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
-+      wa=20.3u wb=56.1u
++      wa=7.0u wb=55.0u
 
 * ------------------------------------------------------------------------------
 * Test path
