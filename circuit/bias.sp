@@ -22,8 +22,10 @@ XPH2  vdc   hp    vdd   vdd  sg13_lv_pmos w=4u    l=4u    ng=1   $ same current 
 XPH3  ot    hp    vdd   vdd  sg13_lv_pmos w=2u    l=4u    ng=1   $ pin amplifier tail, half
 
 * offset voltages, 80 mV floating about vcm and 160 mV to vss
-XRD1  ga    vcm   vss        rppd         w=1u    l=39u          $ half of 80 mV each side of vcm
-XRD2  vcm   gb    vss        rppd         w=1u    l=39u
+XRD1  ga    ra1   vss        rppd         w=1u    l=25u          $ half of 80 mV each side of vcm
+XRH1  ra1   vcm   vss        rhigh        w=0.5u  l=0.7u         $ a third in rhigh, see below
+XRD2  vcm   ra2   vss        rppd         w=1u    l=25u
+XRH2  ra2   gb    vss        rhigh        w=0.5u  l=0.7u
 XMHB  gb    hk    vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1   $ takes the offset current back out of vcm
 XRDC1 vdc   vdm   vss        rppd         w=1u    l=78u          $ 160 mV for the pin
 XRDC2 vdm   vss   vss        rppd         w=1u    l=78u
@@ -55,8 +57,8 @@ XRT   rt    vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=4   $ copy of the u
 XRW   rm    vdd   rt    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ copy of the switch XM6
 XRA   ra    ga    rm    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copies of M1
 XRB   rb    gb    rm    vss  sg13_lv_nmos w=1u    l=1u    ng=1
-XRCA  ya    vcas  ra    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copies of the cascode XM13
-XRCB  x     vcas  rb    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XRCA  ya    vcas  ra    vss  sg13_lv_nmos w=4u    l=0.5u  ng=1   $ copies of the cascode XM13
+XRCB  x     vcas  rb    vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
 XPRA  ya    gp    vdd   vdd  sg13_lv_pmos w=32u   l=2u    ng=4   $ mirror with its gate 0.15 V below its drain
 XPRB  x     gp    vdd   vdd  sg13_lv_pmos w=32u   l=2u    ng=4
 XRLS  ya    gp    vss        rhigh        w=0.5u  l=55u          $ 0.15 V at 1 uA, so the cascodes saturate at 1.08 V

@@ -16,8 +16,8 @@ XM1   dn    inp   tailm vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ gm/ID 7.7 at 
 XM2   dp    inn   tailm vss  sg13_lv_nmos w=1u    l=1u    ng=1
 
 * cascodes
-XM13  outn  cg    dn    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ gm/gds of M1 is only 30, so A needs a cascode; L for low VTH
-XM14  outp  cg    dp    vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XM13  outn  cg    dn    vss  sg13_lv_nmos w=4u    l=0.5u  ng=1   $ gm/gds of M1 is only 30, so A needs a cascode; L for low VTH
+XM14  outp  cg    dp    vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
 
 * cascode gate switch
 * An idle cascode with its gate on vcas leaks from the clamped drains into the
@@ -28,8 +28,8 @@ XM22  cg    selb  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * dummy pair, cascoded to vdd like the main pair
 XM3   dd3   inp   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
 XM4   dd4   inn   taild vss  sg13_lv_nmos w=1u    l=1u    ng=1
-XM15  vdd   vcas  dd3   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1   $ copy of M13
-XM16  vdd   vcas  dd4   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XM15  vdd   vcas  dd3   vss  sg13_lv_nmos w=4u    l=0.5u  ng=1   $ copy of M13
+XM16  vdd   vcas  dd4   vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
 
 * idle-side clamps
 * The pair that carries no current has its drains pulled to vdd. Left floating,
