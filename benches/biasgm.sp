@@ -5,7 +5,10 @@
 * The bias block with the external resistor biases one unit at code on, with
 * its outputs held at vcm through 0 V sources so that the output current is
 * read directly. vcmfb sits on vbp, the balanced state. The run's own supply
-* and temperature come first, then the same process at 1.2 V and 27 C.
+* and temperature come first, then 1.2 V at the same temperature, which gives
+* the supply term, then 1.2 V and 27 C. The lock carries a designed slope
+* over temperature against the fall of the unit gain, so only the supply term
+* has a row and the change against 27 C is printed for the record.
 
 .include ../circuit/gm_composite.sp
 .include ../circuit/bias.sp
@@ -39,7 +42,7 @@ XUNIT  inp inn outp outn vbn vbp vcas vbp vdd 0 vdd 0 gm_unit
 
 .control
 save vdd vbn vbp vcas vcm vop#branch von#branch
-let gm = vector(2)
+let gm = vector(3)
 
 * run condition
 op
@@ -49,8 +52,15 @@ let response = i(vop) - i(von)
 let gm[0] = real(response)
 destroy all
 
-* reference, 1.2 V and 27 C
+* 1.2 V at the run temperature
 alter vdd dc = 1.2
+op
+ac lin 1 1meg 1meg
+let response = i(vop) - i(von)
+let gm[2] = real(response)
+destroy all
+
+* reference, 1.2 V and 27 C
 option temp = 27
 op
 echo "reference: vdd $&v(vdd) V, vbn $&v(vbn) V, vbp $&v(vbp) V, vcas $&v(vcas) V, vcm $&v(vcm) V"
@@ -62,7 +72,9 @@ destroy all
 let here = 1e6 * gm[0]
 let reference = 1e6 * gm[1]
 let change = 100 * (gm[0] / gm[1] - 1)
+let supply = 100 * (gm[0] / gm[2] - 1)
 echo "unit_gm_us = $&here"
 echo "unit_gm_ref_us = $&reference"
 echo "unit_gm_change_pct = $&change"
+echo "unit_gm_supply_pct = $&supply"
 .endc

@@ -3,4 +3,4 @@
 * ==============================================================================
 * Chosen once in design so that the top code sits at 40 MHz at tt.
 
-.param rext=31.9k
+.param rext=29.0k

@@ -24,11 +24,13 @@ XCODE  code0 code1 code2 test_en mux_sel sel1 sel1b sel2 sel2b sel4 sel4b
 * ------------------------------------------------------------------------------
 
 * The MIM sides come from the lossy node equations of biquad.sp with G of
-* 781 uS at code 7, the unit gain A = 62 measured at tt, and the node
-* parasitics (node A 1107 fF, node B 947 fF in the first section and 677 fF
-* in the second). The target in those equations is 40.95 MHz: sides sized for
-* 40.8 and 41.6 MHz gave 39.8 and 40.7 MHz in the ac bench at tt (schematic),
-* so the transistors sit about 2.4 % below the equations.
+* 765 uS at code 7, the unit gain A = 60 and the node capacitance of the
+* extracted core at tt (composite input 452 fF, output 268 fF per side, plus
+* detector, routes and the output load). Node A of the second section
+* already carries 1.78 pF against the 1.70 pF its Q wants, so its MIM is the
+* smallest the model allows (7 um) and the other three sides were fitted,
+* with that node fixed, for a flat response at 41 MHz in the equations.
+* rbias then sets the top code at 40 MHz.
 
 XBQ1   inp  inn  midp midn vbn vbp vcas vcm sel1 sel1b sel2 sel2b sel4 sel4b vdd vss biquad
 +      wa=37.7u wb=22.2u

@@ -125,35 +125,83 @@ schematic). The sides were sized again from the lossy equations with A = 62.
 Runs at targets of 40.8 and 41.6 MHz bracketed 40 MHz, and the target of
 40.95 MHz gave 40.05 MHz.
 
-14. Transconductance lock at 85 C (drift, not fixed)
-----------------------------------------------------
+14. Transconductance lock at 85 C
+---------------------------------
 
-A bias that locks the transconductance of a replica unit to the bench
-resistor was tried in place of the K = 4 core. The replica unit (tail,
-switch, M1 pair and cascodes) had its gates 80 mV apart, set by a current
-from a resistor to vdd through one rppd, and its differential current was
-mirrored onto a node where a pin follower sank the pin current. A PMOS-input
-amplifier held the pin at twice the replica offset, set by the same current
-through two matched rppd, so the lock holds gm of M1 at 2 / rbias. Operating
-points of the bias with one unit (scratch decks at every process, -20 to
-85 C and 1.08 to 1.32 V, schematic) showed three versions.
+The K = 4 core was replaced by a bias that locks the transconductance of a
+replica unit to the bench resistor. The replica unit (tail, switch, M1 pair
+and cascodes) has its gates 80 mV apart, set by a current from a resistor to
+vdd through rppd, and its differential current is mirrored onto a node where
+a pin follower sinks the pin current. A PMOS-input amplifier holds the pin at
+twice the replica offset, set by the same current through matched rppd, so
+the lock holds gm of M1 at 2 / rbias. Operating points of the bias with one
+unit (scratch decks at every process, -20 to 85 C and 1.08 to 1.32 V,
+schematic) went through four versions.
 
 * PMOS mirror as a plain diode: the diode's V_SG left the replica's cascodes
   in triode at 1.08 V, and the lock settled near 28 uA at tt with unit gm
   84 uS against 71 uS.
 * Mirror gate shifted 0.15 V below its drain, with the same shift on the
   driver side: from -20 to 27 C the unit gm held at 69 to 72 uS at tt and ss
-  over the whole supply range (74 to 79 uS at ff). At 85 C every process
-  fell into a second equilibrium at 2 to 5 times the tail current, with the
-  tail and the replica's M1 in triode. vcm came from a diode that carries
-  the lock current, so it rose with current and pinched M1, whose falling gm
-  asked for more current.
+  over the whole supply range. At 85 C every process fell into a second
+  equilibrium at 2 to 5 times the tail current, with the tail and the
+  replica's M1 in triode. vcm came from a diode that carried the lock
+  current, so it rose with that current and pinched M1, whose falling gm
+  asked for still more current.
 * vcm fed from the start-up leg and vcas set a fixed step above vcm: the
-  step came out at 75 mV instead of 320 mV, M1 sat in triode at every point,
-  and the lock ran to 40 to 80 uA.
+  step resistor was a quarter of its intended length, the step came out at
+  75 mV, M1 sat in triode everywhere and the lock ran to 40 to 80 uA.
+* The same with the step at 0.3 V and the replica gates split about vcm, so
+  the replica tail node sits at the unit's: unit gm held at 68.0 to 73.5 uS
+  over all 15 points, and the lock has one equilibrium. This is the circuit
+  as built.
 
-The runs point to the headroom of the replica at 85 C and 1.08 V rather
-than to the lock itself. A fix needs vcm and vcas that follow the tail's own saturation
-voltage without rising with the lock current, and a clamp on the lock
-current during start-up. The filter keeps the K = 4 core, and the drift row
-stays on the pending list with the figure of note 12.
+15. Loads beyond the servo's reach
+----------------------------------
+
+With the lock in the filter, node A of biquad 1 sat 200 mV above vcm at tt,
+and at ss, 85 C and 1.08 V the node-B loops latched low (operating points of
+the whole filter, schematic). The load bias copy was one 7 um finger against
+the tail's 4 um fingers, so the loads delivered about 6 % more than the pairs
+sank, which is more than the 1/8 share on vcmfb can take back. The copy now
+uses the tail's own fingers. The latch itself came from tails in triode: a
+node that rose moved its tail into saturation, whose current then pulled the
+next node down. Raising vcm (the vcm diode went from 4 to 6 um long) put
+every tail in saturation and removed the latch. The servo's fixed share
+XM12 was then halved, because at balance the servo delivered 11 uA more to
+the vcmfb diode than the controlled loads need, which left 40 mV of error.
+
+16. Unit gain over temperature
+------------------------------
+
+With gm held by the lock, the top-code cutoff still moved +6.6 % at -20 C and
+1.32 V and -4.7 % at 85 C and 1.32 V at tt (drift bench, extracted core),
+because G / go fell from about 140 at -20 C to 45 at 85 C (composite bench).
+At 85 C the loads carry 1.5 times their current at 27 C and sit close to
+their saturation voltage, so their gds more than doubles. Longer loads
+(4 um) raised G / go at 85 C only to 45 and added 110 fF to every composite
+output, which node A of biquad 2 cannot take. The fix taken is a designed
+temperature slope of the lock: a third of the replica offset resistor is
+rhigh, whose -2300 ppm/K against the +170 ppm/K of rppd makes gm rise about
+6 % from 27 to 85 C and fall about 4 % at -20 C, against the unit gain.
+
+17. Cutoff at 85 C and 1.08 V (not fixed)
+-----------------------------------------
+
+At 85 C and 1.08 V the top-code cutoff stays about 20 % low at every process
+(drift bench, extracted core). The lock needs about 1.6 times its 27 C current
+there, and the tail, M1, cascode and loads then share 1.07 V with 20 to 55 mV
+of saturation margin each. Within 50 mV of V_DS,sat the PSP output
+conductance is several times its value in saturation, so G / go falls to
+15 to 21 (composite bench at tt, 85 C, 1.08 V). Three attempts are recorded
+with their figures:
+
+* first circuit, K = 4 core with resistor lifts (note 12): -40.4 % at ss,
+  85 C, 1.08 V;
+* lock with the first unit sizes, vcm diode of 6 um (note 15): -32 % at tt,
+  -35 % at ss and -30 % at ff;
+* lock with 16 um tails, 14 um loads and 4 um cascodes, which saturate
+  every device there: -19.6 % at tt.
+
+A further step needs either less current at 85 C for the same gm (a wider M1,
+which costs THD at -20 C) or one device fewer in the stack, and is left open.
