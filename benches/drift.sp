@@ -6,7 +6,7 @@
 * 1.2 V and 27 C. Resetting both reproduces the corner's result.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vsp    srcp   vcm    dc 0 ac 0.5
 Vsn    srcn   vcm    dc 0 ac 0.5 180

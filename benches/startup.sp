@@ -59,7 +59,7 @@ while case lt 4
   let stop = ramp + after
   let step = 50n
   if ramp gt 10u
-    let step = 1u
+    let step = 400n
   end
   let capacitance = caps[case]
   alter @vdd[pwl] = [ 0 0 $&ramp $highv ]

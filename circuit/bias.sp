@@ -51,7 +51,7 @@ XMF   x     of    rbias vss  sg13_lv_nmos w=10u   l=1u    ng=2   $ pin follower,
 * pin current, and the lock moves the tail current until gm of M1 is 2 / rbias
 * whatever its inversion level, supply and temperature.
 
-XRT   rt    vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ copy of the unit tail XM5
+XRT   rt    vbn   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=4   $ copy of the unit tail XM5
 XRW   rm    vdd   rt    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ copy of the switch XM6
 XRA   ra    ga    rm    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copies of M1
 XRB   rb    gb    rm    vss  sg13_lv_nmos w=1u    l=1u    ng=1
@@ -80,7 +80,7 @@ XPD   vbn   gx    vdd   vdd  sg13_lv_pmos w=48u   l=2u    ng=6   $ 19 uA, 1.5 ti
 XMNC1 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copies of M1
 XMNC2 vbn   vcm   nm    vss  sg13_lv_nmos w=1u    l=1u    ng=1
 XMNS  nm    vdd   nt    vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ copy of the switch XM6
-XMN   nt    vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ copy of the unit tail XM5
+XMN   nt    vbn   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=4   $ copy of the unit tail XM5
 
 * ------------------------------------------------------------------------------
 * Load bias vbp
@@ -88,7 +88,7 @@ XMN   nt    vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ copy of the u
 
 XMKC  vbp   vcm   km    vss  sg13_lv_nmos w=1u    l=1u    ng=1   $ copy of M1
 XMKS  km    vdd   kt    vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ half of the switch XM6
-XMK   kt    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=4   $ one side of the unit tail, same fingers
+XMK   kt    vbn   vss   vss  sg13_lv_nmos w=4u    l=2u    ng=2   $ one side of the unit tail, same fingers
 XMP   vbp   vbp   sp    vdd  sg13_lv_pmos w=16u   l=2u    ng=2   $ XM9 and XM10 together, so XM9 takes 7/8 of a side
 XMW   sp    vss   vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=1   $ half of the load switch XM8
 
@@ -118,6 +118,6 @@ XCC   vcas  vss   cap_cmim     w=37u   l=37u                      $ 2 pF, holds 
 * Test-buffer sink
 * ------------------------------------------------------------------------------
 
-XMI   ibuf  vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ copy of XM5, 19 uA
+XMI   ibuf  vbn   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=4   $ copy of XM5, 19 uA
 
 .ends bias

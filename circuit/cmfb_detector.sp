@@ -11,6 +11,6 @@ XM1   vdd   outp  vdet  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ weak inversio
 XM2   vdd   outn  vdet  vss  sg13_lv_nmos w=2u    l=1u    ng=1
 
 * tail
-XM3   vdet  vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ quarter of the unit tail, about 5 uA
+XM3   vdet  vbn   vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1   $ quarter of the unit tail, about 5 uA
 
 .ends cmfb_detector

@@ -13,10 +13,10 @@
 * replica detector
 XM1   vdd   vcm   vref  vss  sg13_lv_nmos w=2u    l=1u    ng=1   $ copy of the detector pair
 XM2   vdd   vcm   vref  vss  sg13_lv_nmos w=2u    l=1u    ng=1
-XM3   vref  vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ copy of the detector tail
+XM3   vref  vbn   vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1   $ copy of the detector tail
 
 * tail bias
-XM4   pb    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ about 5 uA
+XM4   pb    vbn   vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1   $ about 5 uA
 XM5   pb    pb    vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=4
 
 * ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ XM10  n2    n2    vss   vss  sg13_lv_nmos w=1u    l=2u    ng=1
 * ------------------------------------------------------------------------------
 
 XM11  vcmfb n2    vss   vss  sg13_lv_nmos w=8u    l=2u    ng=8   $ eight times XM10, sets the loop gain
-XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ fixed share, so the servo balances at the loads' own current
+XM12  vcmfb vbn   vss   vss  sg13_lv_nmos w=2u    l=2u    ng=1   $ fixed share, so the servo balances at the loads' own current
 
 * diode, 22 fingers of the controlled load, 31 uA for about 4 kohm on vcmfb,
 * ratio 3 to 66 loads at code 7

@@ -51,7 +51,7 @@ XC3   inp   dd4   cap_cmim w=3.1u  l=3.1u
 XC4   inn   dd3   cap_cmim w=3.1u  l=3.1u
 
 * steered tail
-XM5   tail  vbn   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=8   $ 19 uA, wide for a low V_DS,sat, gate never leaves vbn
+XM5   tail  vbn   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=4   $ 19 uA, W/L 4 between V_DS,sat and gds, gate never leaves vbn
 XM6   tailm sel   tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ 20 mV at 19 uA
 XM7   taild selb  tail  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 

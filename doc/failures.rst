@@ -175,15 +175,23 @@ the vcmfb diode than the controlled loads need, which left 40 mV of error.
 ------------------------------
 
 With gm held by the lock, the top-code cutoff still moved +6.6 % at -20 C and
-1.32 V and -4.7 % at 85 C and 1.32 V at tt (drift bench, extracted core),
-because G / go fell from about 140 at -20 C to 45 at 85 C (composite bench).
+1.32 V and -4.9 % at 85 C and 1.32 V at tt (drift bench, extracted core),
+because G / go falls from about 140 at -20 C to 45 at 85 C (composite bench).
 At 85 C the loads carry 1.5 times their current at 27 C and sit close to
-their saturation voltage, so their gds more than doubles. Longer loads
-(4 um) raised G / go at 85 C only to 45 and added 110 fF to every composite
-output, which node A of biquad 2 cannot take. The fix taken is a designed
-temperature slope of the lock: a third of the replica offset resistor is
-rhigh, whose -2300 ppm/K against the +170 ppm/K of rppd makes gm rise about
-6 % from 27 to 85 C and fall about 4 % at -20 C, against the unit gain.
+their saturation voltage, so their gds more than doubles. Two remedies were
+tried and dropped.
+
+* Loads of 4 um length raised G / go at 85 C only to 45 and added 110 fF to
+  every composite output, which node A of biquad 2 cannot take.
+* A designed temperature slope of the lock (a third of the replica offset
+  resistor in rhigh, whose -2300 ppm/K against the +170 ppm/K of rppd makes
+  gm rise about 6 % to 85 C) brought the drift at tt to -2.0 to +3.4 % away
+  from 85 C and 1.08 V. The extra current at 85 C then cost unit gain where
+  the stack is tightest: the passband gain at ff_hot fell to -1.16 dB against
+  the function row's -1.0 dB (thd bench, extracted core), and THD at ss_cold
+  lost 0.3 dB of its 1.4 dB margin.
+
+The lock holds gm flat, and the drift row stays on the pending list.
 
 17. Cutoff at 85 C and 1.08 V (not fixed)
 -----------------------------------------
@@ -205,3 +213,28 @@ with their figures:
 
 A further step needs either less current at 85 C for the same gm (a wider M1,
 which costs THD at -20 C) or one device fewer in the stack, and is left open.
+
+18. Node-B common-mode loops with a low-overdrive tail
+------------------------------------------------------
+
+A tail of 16 um by 1 um gave V_DS,sat of 0.13 V but 13 uS of gds at 19 uA,
+against 6 uS for the first 4 um by 2 um tail. In the sign-off run with the
+extracted core the node-B loops of the first biquad measured a loop gain of
+-39 at 10 kHz at tt and -11 at ss_cold (bench cmfb_loop), the positive
+feedback of note 9 through the common-mode transconductance of the feedback
+and forward composites. A tail of 8 um by 2 um (W/L 4, 2 um fingers) restored
+negative feedback with 91 to 111 degrees of margin at tt and ss_cold.
+
+19. Start-up transient stopped mid-ramp
+---------------------------------------
+
+With 20 pF on rbias and the 1 ms supply ramp, the transient stopped at
+ff_hot near 0.44 ms (vdd about 0.58 V) with "timestep too small" on rbias
+(bench startup, extracted core). A larger compensation capacitor on the pin
+amplifier (4 pF) moved the failure to tt and slowed start-up at ss_cold to
+8.1 us. A follower of 40 um instead of 10 um passed that case run alone but
+not after the three cases before it, and a zero resistor did not help. The
+same deck with the largest time step of the 1 ms ramps cut from 1 us to
+400 ns completed every case at ff_hot with the first follower and a ripple
+of 2e-7 % on the pin, so the stop is taken as the integrator's and the
+bench keeps the 400 ns step.

@@ -14,7 +14,7 @@ set size(M13)  {4    0.5   1}    ;# cascodes M13 to M16
 set size(M17)  {0.5  0.13  1}    ;# drain clamps M17 to M20
 set size(M21)  {1    0.13  1}    ;# cascode gate switches
 set size(M22)  {0.5  0.13  1}
-set size(M5)   {16   1     8}    ;# tail
+set size(M5)   {8   2     4}    ;# tail
 set size(M6)   {2    0.13  1}    ;# tail steering M6 and M7
 set size(M8)   {6    0.13  2}    ;# load switch
 set size(M24)  {0.5  0.13  1}    ;# load gate switches M24 to M27
@@ -22,7 +22,7 @@ set size(M9)   {14   2     2}    ;# fixed loads M9 and M11
 set size(M10)  {2    2     1}    ;# controlled loads M10 and M12
 set size(C1)   {3.1  3.1}        ;# phase advance C1 to C4
 set size(DM1)  {2    1     1}    ;# detector pair
-set size(DM3)  {4    1     2}    ;# detector tail
+set size(DM3)  {2    2     1}    ;# detector tail
 
 foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
                    M18 M17 M19 M17 M20 M17 M7 M6 M25 M24 M26 M24 M27 M24
