@@ -238,3 +238,13 @@ same deck with the largest time step of the 1 ms ramps cut from 1 us to
 400 ns completed every case at ff_hot with the first follower and a ripple
 of 2e-7 % on the pin, so the stop is taken as the integrator's and the
 bench keeps the 400 ns step.
+
+20. Start-up at ss_cold past 5 us (not fixed)
+---------------------------------------------
+
+With the 8 um by 2 um tail of note 18, the lock settled in 5.13 us after the
+1 us ramp at ss_cold with 1 fF on the pin, against the 5 us of the startup
+row (whole sign-off run, extracted core). With the 16 um by 1 um tail it was
+4.87 us. The larger tail gate charge on vbn slows the last part of the lock's
+settling. A faster lock (smaller capacitor on x) is the next step. The row
+is on the pending list.
