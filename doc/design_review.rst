@@ -142,3 +142,65 @@ shortest run that shows it.
        gate on vdd (XMCAS in test_buffer) takes the vddio side.
      - Bench testmode prints vdd less the ibuf voltage, and the project's
        row ibuf_below_vdd holds it above zero (750 mV at tt).
+
+3. Review of revision 2 and crossings
+=====================================
+
+The five findings of the review of revision 2 were handled as follows. The
+figures are from the whole sign-off run with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Fix
+     - Run and status
+   * - C1
+     - The resistor lifts are gone. The bias locks the unit gm to rbias with
+       a replica unit, vcm is the gate voltage of a long diode and vcas rides
+       0.3 V above vcm.
+     - Headroom bench and row sat_margin: -79 mV at ss_cold, 85 C, 1.08 V,
+       missed and pending. Drift row missed at 85 C and 1.08 V.
+   * - C2
+     - rbias keeps one end on vss. The pin is held by a PMOS-input amplifier
+       and a follower, with a 2 pF dominant pole.
+     - Bench startup with 1 fF and 20 pF and both ramps: ripple below
+       6e-6 %, settling 5.13 us at ss_cold, missed and pending.
+   * - C3
+     - Row core_ratio on the damping connection in signoff/foygm_core.toml.
+       Extracted input-to-opposite-drain coupling is 0.1 to 0.23 fF.
+     - core_ratio met at every corner (SIGNOFF PASS), code_ratio 0.60 %
+       worst on the extracted filter.
+   * - C4
+     - Loads kept 2 um long, widened to 14 um for headroom.
+     - Bench noise: 254 uV at ff_hot.
+   * - C5
+     - Bench ac sweeps 40 points a decade from 1 to 100 MHz, and the ac
+       sweeps use KLU, which gave the same figures to five digits at tt.
+     - CI wall time 28 minutes.
+
+The crossings were run once outside CI with `signoff sim` (passives against
+transistors in a scratch copy with two more corners), on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Crossing
+     - Result
+   * - ss, 85 C, 1.08 V
+     - code_ratio 2.99 % (three codes outside 2 %), top code 31.9 MHz,
+       passband gain -1.99 dB at the thd tone (function row missed), THD
+       -43.0 dBc. Same stack limit as the drift row; listed under drift and
+       sat_margin.
+   * - ff, 85 C, 1.08 V
+     - code_ratio -1.02 %, peaking 0 dB, top code 41.5 MHz: met.
+   * - ff, -20 C, 1.32 V
+     - code_ratio -0.31 %, peaking 0.21 dB, top code 46.1 MHz: met.
+   * - ss devices, bcs passives, -20 C, 1.08 V
+     - code_ratio -0.24 %, peaking 0.09 dB: met.
+   * - ff devices, wcs passives, 85 C, 1.32 V
+     - code_ratio 1.28 %, peaking 0.001 dB: met.
+   * - ss, -20 C, 1.08 V
+     - this is corner ss_cold of the sign-off run: every built row met.

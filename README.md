@@ -35,48 +35,44 @@ loop on each of its two integrating nodes.
 
 ## 2. Results
 
-The table gives each row of the specification with its figure at the typical
-corner. Every value comes from the schematic with estimated wire loads,
-from `signoff run signoff/foygm.toml` (or the `signoff sim` command in the
-last column, which runs the same bench). Rows not met at every corner are
-listed, with their figures, in signoff/pending.
+The table gives each row with its figure at tt and its worst over tt, ss_cold
+and ff_hot (for drift, bias_gm and sat_margin over 1.08 and 1.32 V and -20 and
+85 C at each). All figures come from one whole run of `signoff run
+signoff/foygm.toml` in a clean clone (28 minutes on 8 cores), with
+gm_composite and cmfb_detector simulated from their extracted layout in every
+position and the other blocks as schematics, at rbias = 29.0 kohm. Rows not
+met are listed with their figures in signoff/pending.
 
-| row | figure | limit | tt | every corner | source | command |
-|---|---|---|---|---|---|---|
-| code_ratio | ac.ratio_error_pct | -2 to 2 % | 0.61 | -1.02 to 0.75 | schematic | `signoff sim signoff/foygm.toml ac --corner tt --samples 0` |
-| code_ratio_mismatch | ac.ratio_error_pct, 30 samples | -3 to 3 % | 1.23 | tt only | schematic | `signoff sim signoff/foygm.toml ac --corner tt` |
-| peaking | ac.peaking_db | at most 0.3 dB | 0.0033 | 0.0033 | schematic | as code_ratio |
-| function_typical | ac.f3db_top_mhz | 38.8 to 41.2 MHz | 40.05 | tt only | schematic | as code_ratio |
-| f3db_absolute (stretch) | ac.f3db_top_mhz | 36 to 44 MHz | 40.05 | 34.38 to 42.57, missed | schematic | as code_ratio |
-| drift | drift.f3db_drift_pct | -5 to 5 % | -40.0 to 15.3, missed | -40.4 to 17.0, missed | schematic | `signoff sim signoff/foygm.toml drift --corner tt` |
-| thd | thd.thd_dbc | at most -36 dBc | -39.9 | -37.6 | schematic | `signoff sim signoff/foygm.toml thd --corner tt` |
-| thd_stretch (stretch) | thd.thd_dbc | at most -40 dBc | -39.9, missed | -37.6, missed | schematic | as thd |
-| function | thd.gain_db | -1.0 to 0.5 dB | -0.45 | -0.82 | schematic | as thd |
-| noise | noise.output_uvrms | at most 300 uV | 210.6 | 238.6 | schematic | `signoff sim signoff/foygm.toml noise --corner tt` |
-| power | power.vdd_mw | at most 2.5 mW | 2.330 | tt only | schematic | `signoff sim signoff/foygm.toml power --corner tt` |
-| pad_gain | testmode.pad_gain_db | -1.5 to 0 dB | -0.079 | -0.084 | schematic | `signoff sim signoff/foygm.toml testmode --corner tt` |
-| pad_flatness | testmode.pad_flatness_db | at most 0.5 dB | 0.231 | 0.260 | schematic | as pad_gain |
-| testmode_filter | testmode.filter_change_db | at most 0.1 dB | 0.051 | 0.051 | schematic | as pad_gain |
-| cmfb_stability | cmfb_loop.phase_margin_deg | at least 60 deg | 88.5 | 88.5 | schematic | `signoff sim signoff/foygm.toml cmfb_loop --corner tt` |
-| startup | startup.settle_us | at most 5 us | 3.10 | 4.32 | schematic | `signoff sim signoff/foygm.toml startup --corner tt` |
-| model_agreement | model.f3db_error_pct | -3 to 3 % | not built | | | |
-| sequencer_bench, sequencer_reset | sequencer | 0 | not built | | | |
-| flow_setup, flow_hold, flow_routing | flow | 0 | not built | | | |
+| row | limit | tt | worst | status |
+|---|---|---|---|---|
+| code_ratio | -2 to 2 % | 0.23 | 0.60 | met |
+| code_ratio_mismatch (30 samples, tt) | -3 to 3 % | 0.98 | 0.98 | met |
+| peaking | at most 0.3 dB | 0.011 | 0.030 | met |
+| function_typical | 38.8 to 41.2 MHz | 39.77 | tt only | met |
+| f3db_absolute (stretch) | 36 to 44 MHz | 39.77 | 44.8 at ff_hot | missed, stretch |
+| drift | -5 to 5 % | -9.5 to 4.7 | -12.2 at ss_cold, 85 C, 1.08 V | missed, pending |
+| thd | at most -36 dBc | -41.2 | -38.2 | met |
+| thd_stretch (stretch) | at most -40 dBc | -41.2 | -38.2 | missed at ss_cold |
+| function | -1.0 to 0.5 dB | -0.34 | -0.69 | met |
+| noise | at most 300 uV | 224 | 254 | met |
+| power | at most 2.5 mW | 2.12 | tt only | met |
+| pad_gain | -1.5 to 0 dB | -0.078 | -0.084 | met |
+| pad_flatness | at most 0.5 dB | 0.260 | 0.260 | met |
+| testmode_filter | at most 0.1 dB | 0.060 | 0.060 | met |
+| cmfb_stability | at least 60 deg | 92.0 | 91.4 | met |
+| startup | at most 5 us | 2.48 | 5.13 at ss_cold | missed, pending |
+| core_ratio (signoff/foygm_core.toml) | -2 to 2 % | met | met | SIGNOFF PASS |
+| model, sequencer, flow rows | | not built | | pending |
 
-Three rows are the project's own, from the reviews of the plan.
+The project's own rows:
 
-| row | figure | limit | tt | every corner | source | command |
-|---|---|---|---|---|---|---|
-| ibuf_below_vdd | testmode.ibuf_headroom_mv | at least 0 mV | 750 | 700 | schematic | as pad_gain |
-| rbias_pin_ripple | startup.ripple_pct | at most 1 % | 0.00001 | 0.0003 | schematic | as startup |
-| cm_error | cmerror.cm_error_mv | -30 to 30 mV | -6.76 | -32.0 to 6.3, missed | schematic | `signoff sim signoff/foygm.toml cmerror --corner tt --samples 0` |
-
-All figures except cm_error come from one whole run, `signoff run
-signoff/foygm.toml`, of the schematic at rbias = 11.4 kohm; it took 28.5
-minutes on 8 cores. The cm_error figures come from `signoff sim` of bench
-cmerror at each corner, after that run. "every corner" is the worst over tt,
-ss_cold and ff_hot, and for drift over 1.08 and 1.32 V and -20 and 85 C at
-each of them.
+| row | limit | tt | worst | status |
+|---|---|---|---|---|
+| ibuf_below_vdd | at least 0 mV | 745 | 699 | met |
+| rbias_pin_ripple | at most 1 % | 1.4e-7 | 5.7e-6 | met |
+| cm_error | -30 to 30 mV | -0.55 | -26.1 | met |
+| bias_gm (supply term of unit gm) | -2 to 2 % | 1.49 | 1.83 | met |
+| sat_margin | at least 50 mV | -29 at 85 C, 1.08 V | -79 at ss_cold, 85 C, 1.08 V | missed, pending |
 
 doc/response_tt.png shows the response at every code at tt. It is generated
 by scripts/response.py from `signoff sim` of the ac bench at tt, and
