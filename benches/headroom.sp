@@ -87,6 +87,7 @@ set offkinds   = ( nmos nmos nmos nmos nmos nmos )
 set offcounted = 5
 set names = ( bq1.gin bq1.gdmp bq1.gfb bq1.gfwd bq2.gin bq2.gdmp bq2.gfb bq2.gfwd )
 
+let codes = 0
 foreach code 7 0
   let level = high * ($code gt 0)
   alter @vc0[pwl] = [ 0 $&level 1 $&level ]
@@ -143,43 +144,47 @@ foreach code 7 0
     set at = "$&position"
     foreach state on off
 
-      * the idle probe stands for the group of 4 below code 4
+      * the idle probe stands for the group of 4 below code 4; ngspice's
+      * continue leaves every loop up to the outermost, so a flag skips it
       strcmp same $state "off"
+      let skip = 0
       if $same = 0 & $code > 3
-        continue
+        let skip = 1
       end
-      if $same = 0
-        set devices = ( $offdevices )
-        set kinds = ( $offkinds )
-        set counted = $offcounted
-        set unit = xoff
-      else
-        set devices = ( $ondevices )
-        set kinds = ( $onkinds )
-        set counted = $oncounted
-        set unit = xon
-      end
-      let expected = expected + $counted
-
-      let index = 1
-      while index <= $#devices
-        set di = "$&index"
-        set name = {$names[$at]}.{$state}.{$devices[$di]}
-        set device = @n.xp{$at}.{$unit}.{$devices[$di]}.nsg13_lv_{$kinds[$di]}
-        let vds = 1000 * abs({$device}[vds])
-        let vdsat = 1000 * abs({$device}[vdss])
-        let margin = vds - vdsat
-        if index <= $counted
-          echo "code $code $name: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
-          let read = read + 1
-          if margin < worst
-            let worst = margin
-            set worstname = $name
-          end
+      if skip = 0
+        if $same = 0
+          set devices = ( $offdevices )
+          set kinds = ( $offkinds )
+          set counted = $offcounted
+          set unit = xoff
         else
-          echo "code $code $name: vds $&vds mV, switch in triode, not counted"
+          set devices = ( $ondevices )
+          set kinds = ( $onkinds )
+          set counted = $oncounted
+          set unit = xon
         end
-        let index = index + 1
+        let expected = expected + $counted
+
+        let index = 1
+        while index <= $#devices
+          set di = "$&index"
+          set name = {$names[$at]}.{$state}.{$devices[$di]}
+          set device = @n.xp{$at}.{$unit}.{$devices[$di]}.nsg13_lv_{$kinds[$di]}
+          let vds = 1000 * abs({$device}[vds])
+          let vdsat = 1000 * abs({$device}[vdss])
+          let margin = vds - vdsat
+          if index <= $counted
+            echo "code $code $name: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
+            let read = read + 1
+            if margin < worst
+              let worst = margin
+              set worstname = $name
+            end
+          else
+            echo "code $code $name: vds $&vds mV, switch in triode, not counted"
+          end
+          let index = index + 1
+        end
       end
     end
     let position = position + 1
@@ -192,5 +197,11 @@ foreach code 7 0
   else
     echo "Error: code $code, $&read of $&expected devices read"
   end
+  let codes = codes + 1
+end
+
+* both codes must have run to their end
+if codes < 2
+  echo "Error: $&codes of 2 codes finished"
 end
 .endc

@@ -239,12 +239,119 @@ same deck with the largest time step of the 1 ms ramps cut from 1 us to
 of 2e-7 % on the pin, so the stop is taken as the integrator's and the
 bench keeps the 400 ns step.
 
-20. Start-up at ss_cold past 5 us (not fixed)
----------------------------------------------
+20. Start-up at ss_cold past 5 us
+---------------------------------
 
 With the 8 um by 2 um tail of note 18, the lock settled in 5.13 us after the
 1 us ramp at ss_cold with 1 fF on the pin, against the 5 us of the startup
 row (whole sign-off run, extracted core). With the 16 um by 1 um tail it was
 4.87 us. The larger tail gate charge on vbn slows the last part of the lock's
-settling. A faster lock (smaller capacitor on x) is the next step. The row
-is on the pending list.
+settling. That guess was wrong: a run that saved the bias nodes showed the
+lock settled 2.7 us after the ramp, and the rest of the time went to the
+load gates (note 22).
+
+21. Saturation margin of the unit stack (not fixed)
+---------------------------------------------------
+
+The row sat_margin asks for 50 mV above V_DS,sat (PSP vdss) on each
+conducting tail, M1, cascode and load. Two sums that the sizing cannot move
+keep it out of reach with this stack.
+
+* At 1.08 V the four margins of one unit add up to vdd less the four
+  saturation voltages and the switch drops: 98 to 111 mV at 85 C at each
+  process (headroom bench, extracted core, whole sign-off run at the
+  8 um by 2 um tail), against the 200 mV that four margins of 50 mV need.
+* The input and output common modes are both vcm, so the margins of M1 and
+  its cascode add up to V_GS of M1 less the two saturation voltages, whatever
+  vcas is. At ff_hot, 85 C that sum is 9.5 mV at 1.08 V and 54 mV at 1.32 V.
+
+Three attempts are recorded with their figures:
+
+* first stack under the lock (4 um by 2 um tail, schematic): -64.5 mV at
+  ss_cold, 85 C, 1.08 V, on M1 of the input composite;
+* tail of 16 um by 1 um (whole sign-off run, extracted core): -2.0 mV at
+  ss_cold, 85 C, 1.08 V, 7 of the 12 points below 50 mV; it was dropped for
+  the node-B common-mode loops (note 18), and the 8 um by 2 um tail then gave
+  -79 mV on the tail at ss_cold, 85 C, 1.08 V;
+* vcas 0.26 V instead of 0.3 V above vcm (XRC of 260 um; headroom bench,
+  signoff sim at ff_hot with temp = 85): the worst margin there moved from
+  0.7 to 2.8 mV at 1.08 V and from -6.9 to 6.2 mV at 1.32 V, the sum of M1
+  and cascode staying at 8.7 and 54 mV; the step only trades one device
+  against the other, so it was left at 0.3 V.
+
+Meeting the row needs a stack with one device fewer or a level shift between
+the output and input common modes. The row stays on the pending list with
+its best figure.
+
+22. Load gates behind a weak pass switch
+----------------------------------------
+
+A scratch copy of the startup deck at ss_cold (1 us ramp, 1 fF, extracted
+core) saved the bias and unit nodes. The lock had settled 2.7 us after the
+ramp, but node A of both biquads then sat near 0 V for another 2 us, while
+the supply current climbed slowly to its final value. When the tails came
+on, the load gates (lgf) of every unit were still near vdd: they reach vbp
+only through the 0.5 um NMOS pass switch XM24, whose gate is at vdd and
+whose source sits near 0.54 V, below its threshold at ss, -20 C, 1.08 V.
+lgf was 0.23 V above vbp 2 us after the ramp. A vbp branch of four times
+the current (scratch run) cut the settling from 5.13 to 4.25 us, because
+vbp itself was no longer the slow node; XM24 and XM26 of 2 um cut it to
+3.73 us on their own. With all four load-gate switches of 2 um, startup at
+ss_cold read 3.81 us, but cm_error at ff_hot went from -26 to -47 mV (whole
+sign-off run, extracted core): in a conducting unit the pull-ups XM25 and
+XM27 sit off with vdd less vbp across them, and at ff, 85 C their leakage
+flows into vbp and vcmfb and weakens the loads. The pull-ups went back to
+0.5 um, which gave -25.4 mV (cmerror bench at ff_hot, extracted core). Only
+the pass switches XM24 and XM26 are 2 um now, and startup at ss_cold reads
+3.78 us (signoff sim, extracted core).
+
+23. Unit gain at 85 C (not fixed)
+---------------------------------
+
+The design review asks for G / go of at least 40 at every corner and
+temperature. The composite bench (extracted composite, `signoff sim` with
+temp = 85 and vdd of 1.08 and 1.32 V) gives, at the lower of codes 0 and 7:
+
+* tt: 19.9 at 1.08 V and 39.9 at 1.32 V (64.3 at 27 C and 1.2 V);
+* ss: 27.5 and 47.5 (79.9 at ss_cold);
+* ff: 14.3 and 29.5.
+
+At 85 C the lock draws about 1.4 times the 27 C current (24.6 against
+17.2 uA a tail at tt), so the loads and the cascode sit within 50 mV of
+V_DS,sat (note 21), where their output conductance is several times its
+value in saturation. Three attempts are recorded:
+
+* a cascode on each main drain (note 1): A from 22 to about 95 at tt;
+* loads of 4 um length (note 16): 45 at 85 C and 1.32 V at tt, but 110 fF
+  more on every composite output, which node A of biquad 2 cannot take;
+* vcas 0.26 V above vcm instead of 0.3 V (composite bench at ff_hot,
+  extracted composite, both runs with the 2 um pull-ups of note 22): 29.1
+  to 34.8 against 30.6 to 35.9, because the margin that the cascode gains,
+  M1 loses (note 21).
+
+The gain at 85 C needs the same headroom that the drift and sat_margin rows
+need, and stays on the pending list with its worst figure.
+
+24. gm/ID of M1 at -20 C (not fixed)
+------------------------------------
+
+The design review aims at gm/ID of at most 8.5 for M1 at -20 C, for THD.
+With gm locked to rbias, gm/ID follows from M1's W/L and the temperature.
+The composite bench's lone unit at the bias of the filter gives 8.0 at tt
+and 10.0 at ss_cold (extracted composite, scratch print of the PSP gm and
+ids of M1). Three attempts are recorded:
+
+* first circuit, K = 4 core: 9.9 at ss_cold (operating point of the whole
+  filter);
+* M1 and its five copies in the bias of 0.85 um instead of 1 um: 7.1 at tt
+  for 12.6 % more tail current (19.3 against 17.2 uA); at ss_cold the
+  operating point of the bias did not converge;
+* the same at 0.7 um: 6.0 at tt for 31.5 % more tail current, and at
+  ss_cold the lock settled at a wrong point (vcm 0.49 V, 5.8 uA a tail).
+
+8.5 at -20 C needs about 17 % more current at the same gm. That takes the
+power at tt to about 2.4 mW against 2.5 mW, and raises V_DS,sat at 85 C,
+where the stack already has no margin (note 21), and a narrower replica
+pair leaves the lock without a clean operating point at ss_cold. THD, which
+the target serves, is met at every corner: -38.2 dBc at ss_cold against
+-36 dBc (whole sign-off run). The row stays on the pending list.

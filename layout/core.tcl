@@ -17,7 +17,8 @@ set size(M22)  {0.5  0.13  1}
 set size(M5)   {8   2     4}    ;# tail
 set size(M6)   {2    0.13  1}    ;# tail steering M6 and M7
 set size(M8)   {6    0.13  2}    ;# load switch
-set size(M24)  {0.5  0.13  1}    ;# load gate switches M24 to M27
+set size(M24)  {2    0.13  1}    ;# load gate pass switches M24 and M26
+set size(M25)  {0.5  0.13  1}    ;# load gate pull-ups M25 and M27
 set size(M9)   {14   2     2}    ;# fixed loads M9 and M11
 set size(M10)  {2    2     1}    ;# controlled loads M10 and M12
 set size(C1)   {3.1  3.1}        ;# phase advance C1 to C4
@@ -25,7 +26,7 @@ set size(DM1)  {2    1     1}    ;# detector pair
 set size(DM3)  {2    2     1}    ;# detector tail
 
 foreach {copy of} {M2 M1 M3 M1 M4 M1 MD M1 M14 M13 M15 M13 M16 M13
-                   M18 M17 M19 M17 M20 M17 M7 M6 M25 M24 M26 M24 M27 M24
+                   M18 M17 M19 M17 M20 M17 M7 M6 M26 M24 M27 M25
                    M11 M9 M12 M10 DM2 DM1} {
     set size($copy) $size($of)
 }
@@ -336,7 +337,7 @@ proc draw_unit {} {
     units microns
 
     # finger widths that set the rows
-    foreach key {M1 M13 M17 M5 M6 M8 M9 M10 M21 M24} {
+    foreach key {M1 M13 M17 M5 M6 M8 M9 M10 M21 M24 M25} {
         lassign $size($key) total length fingers
         set finger($key) [expr {$total / double($fingers)}]
     }
@@ -344,7 +345,7 @@ proc draw_unit {} {
     set w_in    $finger(M1)
     set w_cas   $finger(M13)
     set w_load   [expr {max($finger(M9), $finger(M10))}]
-    set w_switch [expr {max($finger(M8), $finger(M21), $finger(M24))}]
+    set w_switch [expr {max($finger(M8), $finger(M21), $finger(M25))}]
 
     # row heights, bottom to top
     set y_vss       0.4
