@@ -11,11 +11,9 @@ Vsn    srcn   vcm    dc 0 ac 0.5 180
 
 .control
 save outp outn vdd
-op
-let high = v(vdd)
-set highv = "$&high"
-setplot const
-let high = $highv
+* the supply level from its source; an operating point here would only
+* cost time, since each ac analysis finds its own
+let high = @vdd[dc]
 
 * codes 7 down to 0
 let f3 = vector(8)

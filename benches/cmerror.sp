@@ -8,7 +8,7 @@
 * within 0.5 mV for 1 us, or the run stops.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vsp    srcp   vcm    dc 0
 Vsn    srcn   vcm    dc 0

@@ -15,7 +15,7 @@
 
 .include fixture.sp
 .include ../circuit/gm_composite.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * the driving stage sits at vcm
 Vsp    srcp   vcm    dc 0

@@ -6,6 +6,8 @@
 * driving stage's resistors are noiseless so that only the IP's noise counts.
 
 .include fixture.sp
+* Sparse 1.3 here, not KLU: with KLU the noise analysis of ngspice 45 left
+* the integrated output noise empty in a scratch run at tt.
 .option method=gear reltol=1e-4
 
 Vsp    srcp   vcm    dc 0 ac 0.5

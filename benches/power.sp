@@ -6,7 +6,7 @@
 * that oscillates or a bias that is not settled shows in the average.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vsp    srcp   vcm    dc 0
 Vsn    srcn   vcm    dc 0

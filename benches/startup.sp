@@ -15,7 +15,7 @@
 * pin.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * the driving stage sits at vcm
 Vsp    srcp   vcm    dc 0
@@ -58,8 +58,10 @@ while case lt 4
   let ramp = ramps[case]
   let stop = ramp + after
   let step = 50n
+  * 200 ns on the slow ramps: with 400 ns the 20 pF case at ff_hot stopped
+  * mid-ramp on a time step too small (design failures, note 19)
   if ramp gt 10u
-    let step = 400n
+    let step = 200n
   end
   let capacitance = caps[case]
   alter @vdd[pwl] = [ 0 0 $&ramp $highv ]

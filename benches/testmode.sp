@@ -7,7 +7,7 @@
 * own output, so the figures hold the test path alone.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vsp    srcp   vcm    dc 0 ac 0.5
 Vsn    srcn   vcm    dc 0 ac 0.5 180

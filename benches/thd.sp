@@ -6,7 +6,7 @@
 * periods are run and the post-script takes the last four.
 
 .include fixture.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .param ftone=4.8485meg
 Vsp    srcp   vcm    dc 0 sin(0 0.05 {ftone} 0 0 0)

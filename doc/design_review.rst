@@ -166,7 +166,8 @@ figures are from the whole sign-off run with the extracted core.
      - rbias keeps one end on vss. The pin is held by a PMOS-input amplifier
        and a follower, with a 2 pF dominant pole.
      - Bench startup with 1 fF and 20 pF and both ramps: ripple below
-       6e-6 %, settling 5.13 us at ss_cold, missed and pending.
+       3e-5 %, settling 3.78 us at ss_cold, met, after the
+       load-gate pass switches were widened (design failures, note 22).
    * - C3
      - Row core_ratio on the damping connection in signoff/foygm_core.toml.
        Extracted input-to-opposite-drain coupling is 0.1 to 0.23 fF.
@@ -174,14 +175,18 @@ figures are from the whole sign-off run with the extracted core.
        worst on the extracted filter.
    * - C4
      - Loads kept 2 um long, widened to 14 um for headroom.
-     - Bench noise: 254 uV at ff_hot.
+     - Bench noise: 253 uV at ff_hot.
    * - C5
-     - Bench ac sweeps 40 points a decade from 1 to 100 MHz, and the ac
-       sweeps use KLU, which gave the same figures to five digits at tt.
-     - CI wall time 28 minutes.
+     - Bench ac sweeps 40 points a decade from 1 to 100 MHz and reads vdd
+       from its source instead of an operating point of its own. Every
+       bench but noise and cmfb_loop uses KLU, which gave the same figures
+       to five digits in scratch runs of ac, thd, power, testmode, startup,
+       headroom and cmerror.
+     - CI wall time 31 minutes in a clean clone before the move to KLU.
 
 The crossings were run once outside CI with `signoff sim` (passives against
-transistors in a scratch copy with two more corners), on the extracted core:
+transistors in a scratch copy with two more corners), on the extracted core
+with the 2 um load-gate pass switches, ac and thd with no mismatch samples:
 
 .. list-table::
    :header-rows: 1
@@ -191,16 +196,16 @@ transistors in a scratch copy with two more corners), on the extracted core:
      - Result
    * - ss, 85 C, 1.08 V
      - code_ratio 2.99 % (three codes outside 2 %), top code 31.9 MHz,
-       passband gain -1.99 dB at the thd tone (function row missed), THD
-       -43.0 dBc. Same stack limit as the drift row; listed under drift and
-       sat_margin.
+       passband gain -2.00 dB at the thd tone (function row missed), THD
+       -43.2 dBc. Same stack limit as the drift row (design failures,
+       note 17); listed in signoff/pending as crossing_ss_85c_108v.
    * - ff, 85 C, 1.08 V
-     - code_ratio -1.02 %, peaking 0 dB, top code 41.5 MHz: met.
+     - code_ratio -1.04 %, peaking 0 dB, top code 41.5 MHz: met.
    * - ff, -20 C, 1.32 V
      - code_ratio -0.31 %, peaking 0.21 dB, top code 46.1 MHz: met.
    * - ss devices, bcs passives, -20 C, 1.08 V
-     - code_ratio -0.24 %, peaking 0.09 dB: met.
+     - code_ratio -0.24 %, peaking 0.09 dB, top code 42.3 MHz: met.
    * - ff devices, wcs passives, 85 C, 1.32 V
-     - code_ratio 1.28 %, peaking 0.001 dB: met.
+     - code_ratio 1.26 %, peaking 0.001 dB, top code 37.1 MHz: met.
    * - ss, -20 C, 1.08 V
      - this is corner ss_cold of the sign-off run: every built row met.

@@ -239,6 +239,15 @@ same deck with the largest time step of the 1 ms ramps cut from 1 us to
 of 2e-7 % on the pin, so the stop is taken as the integrator's and the
 bench keeps the 400 ns step.
 
+After the load-gate switches of note 22 the same stop came back at ff_hot,
+near 0.43 ms of the 1 ms ramp with 20 pF (CI run in a clean clone, extracted
+core). That case completes when it runs alone and stops after the three
+cases before it, so the stop depends on the state that the earlier
+transients leave. Run whole with `signoff sim` at ff_hot, the deck still
+stopped with the KLU solver and with rshunt = 1e12, and completed with the
+largest step of the 1 ms ramps cut to 200 ns, with the same settling times
+to five digits. The bench now takes 200 ns steps on the 1 ms ramps.
+
 20. Start-up at ss_cold past 5 us
 ---------------------------------
 
