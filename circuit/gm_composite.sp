@@ -62,9 +62,10 @@ XM8   src   selb  vdd   vdd  sg13_lv_pmos w=6u    l=0.13u ng=2   $ 10 mV at 19 u
 * The source node of an idle unit's loads floats, and at ff_hot its loads
 * still conduct from outp to outn through it, so their gates go to vdd.
 * The NMOS passes a level near mid-rail and is barely on at ss_cold and
-* 1.08 V, so it is wide: at 0.5 um the load gates lagged vbp by 1.5 us
-* after start-up. The pull-ups stay small, because in a conducting unit they
-* leak from vdd into vbp and vcmfb at ff_hot (design failures, note 22).
+* 1.08 V, so it is wide: at 0.5 um the load gates still sat 0.22 V above
+* vbp 2 us after the start-up ramp. The pull-ups stay small, because in a
+* conducting unit they leak from vdd into vbp and vcmfb at ff_hot (design
+* failures, note 22).
 XM24  lgf   sel   vbp   vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ passes vbp to the load gates
 XM25  lgf   sel   vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ off in a conducting unit
 XM26  lgc   sel   vcmfb vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ passes vcmfb, same size

@@ -147,7 +147,8 @@ shortest run that shows it.
 =====================================
 
 The five findings of the review of revision 2 were handled as follows. The
-figures are from the whole sign-off run with the extracted core.
+figures are from the whole sign-off run in CI, in a clean clone, on
+2026-12-23, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +167,7 @@ figures are from the whole sign-off run with the extracted core.
      - rbias keeps one end on vss. The pin is held by a PMOS-input amplifier
        and a follower, with a 2 pF dominant pole.
      - Bench startup with 1 fF and 20 pF and both ramps: ripple below
-       3e-5 %, settling 3.78 us at ss_cold, met, after the
+       3e-5 %, settling 3.77 us at ss_cold, met, after the
        load-gate pass switches were widened (design failures, note 22).
    * - C3
      - Row core_ratio on the damping connection in signoff/foygm_core.toml.
@@ -179,10 +180,13 @@ figures are from the whole sign-off run with the extracted core.
    * - C5
      - Bench ac sweeps 40 points a decade from 1 to 100 MHz and reads vdd
        from its source instead of an operating point of its own. Every
-       bench but noise and cmfb_loop uses KLU, which gave the same figures
-       to five digits in scratch runs of ac, thd, power, testmode, startup,
-       headroom and cmerror.
-     - CI wall time 31 minutes in a clean clone before the move to KLU.
+       bench but noise and cmfb_loop uses KLU: the whole sign-off runs in
+       CI before and after that change gave the same figures to five
+       digits, but for the ripple on rbias, below 3e-5 % in both. The
+       benches are listed longest run first, so that the short runs fill
+       the cores at the end.
+     - CI wall time CI_MIN minutes in a clean clone on 8 cores (31 before
+       KLU, 28 with KLU before the benches were reordered).
 
 The crossings were run once outside CI with `signoff sim` (passives against
 transistors in a scratch copy with two more corners), on the extracted core

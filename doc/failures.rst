@@ -301,18 +301,19 @@ ramp, but node A of both biquads then sat near 0 V for another 2 us, while
 the supply current climbed slowly to its final value. When the tails came
 on, the load gates (lgf) of every unit were still near vdd: they reach vbp
 only through the 0.5 um NMOS pass switch XM24, whose gate is at vdd and
-whose source sits near 0.54 V, below its threshold at ss, -20 C, 1.08 V.
-lgf was 0.23 V above vbp 2 us after the ramp. A vbp branch of four times
-the current (scratch run) cut the settling from 5.13 to 4.25 us, because
-vbp itself was no longer the slow node; XM24 and XM26 of 2 um cut it to
-3.73 us on their own. With all four load-gate switches of 2 um, startup at
-ss_cold read 3.81 us, but cm_error at ff_hot went from -26 to -47 mV (whole
-sign-off run, extracted core): in a conducting unit the pull-ups XM25 and
-XM27 sit off with vdd less vbp across them, and at ff, 85 C their leakage
-flows into vbp and vcmfb and weakens the loads. The pull-ups went back to
-0.5 um, which gave -25.4 mV (cmerror bench at ff_hot, extracted core). Only
-the pass switches XM24 and XM26 are 2 um now, and startup at ss_cold reads
-3.78 us (signoff sim, extracted core).
+whose source sits near 0.54 V, near its threshold at ss, -20 C, 1.08 V. A
+vbp branch of four times the current cut the settling from 5.13 to 4.25 us
+(scratch run, extracted core), but the load gates still lagged: in the same
+run with the schematic composite, lgf was 0.22 V above vbp 2 us after the
+ramp. XM24 and XM26 of 2 um with the first vbp branch cut it to 3.73 us
+(scratch run, schematic composite). With all four load-gate switches of 2
+um, startup at ss_cold read 3.81 us, but cm_error at ff_hot went from -26 to
+-47 mV (whole sign-off run, extracted core): in a conducting unit the pull-
+ups XM25 and XM27 sit off with vdd less vbp across them, and at ff, 85 C
+their leakage flows into vbp and vcmfb and weakens the loads. The pull-ups
+went back to 0.5 um, which gave -25.4 mV (cmerror bench at ff_hot, extracted
+core). Only the pass switches XM24 and XM26 are 2 um now, and startup at
+ss_cold reads 3.78 us (signoff sim, extracted core).
 
 23. Unit gain at 85 C (not fixed)
 ---------------------------------

@@ -37,30 +37,30 @@ loop on each of its two integrating nodes.
 
 The table gives each row with its figure at tt and its worst over tt, ss_cold
 and ff_hot (for drift, bias_gm and sat_margin over 1.08 and 1.32 V and -20 and
-85 C at each). All figures come from one whole run of `signoff run
-signoff/foygm.toml` in a clean clone (28 minutes on 8 cores), with
-gm_composite and cmfb_detector simulated from their extracted layout in every
-position and the other blocks as schematics, at rbias = 29.0 kohm. Rows not
-met are listed with their figures in signoff/pending.
+85 C at each). All figures come from the whole sign-off run in CI, in a clean
+clone, on 2026-12-23 (`.ci/run`), with gm_composite and cmfb_detector
+simulated from their extracted layout in every position and the other blocks
+as schematics, at rbias = 29.0 kohm. Rows not met are listed with
+their figures and reasons in signoff/pending.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| code_ratio | -2 to 2 % | 0.23 | 0.60 | met |
-| code_ratio_mismatch (30 samples, tt) | -3 to 3 % | 0.98 | 0.98 | met |
-| peaking | at most 0.3 dB | 0.011 | 0.030 | met |
+| code_ratio | -2 to 2 % | 0.23 | 0.60 at ss_cold | met |
+| code_ratio_mismatch (30 samples, tt) | -3 to 3 % | 0.92 | 0.92 | met |
+| peaking | at most 0.3 dB | 0.011 | 0.028 at ff_hot | met |
 | function_typical | 38.8 to 41.2 MHz | 39.77 | tt only | met |
 | f3db_absolute (stretch) | 36 to 44 MHz | 39.77 | 44.8 at ff_hot | missed, stretch |
 | drift | -5 to 5 % | -9.5 to 4.7 | -12.2 at ss_cold, 85 C, 1.08 V | missed, pending |
-| thd | at most -36 dBc | -41.2 | -38.2 | met |
-| thd_stretch (stretch) | at most -40 dBc | -41.2 | -38.2 | missed at ss_cold |
-| function | -1.0 to 0.5 dB | -0.34 | -0.69 | met |
-| noise | at most 300 uV | 224 | 254 | met |
+| thd | at most -36 dBc | -41.2 | -38.2 at ss_cold | met |
+| thd_stretch (stretch) | at most -40 dBc | -41.2 | -38.2 at ss_cold | missed at ss_cold |
+| function | -1.0 to 0.5 dB | -0.34 | -0.69 at ff_hot | met |
+| noise | at most 300 uV | 224 | 253 at ff_hot | met |
 | power | at most 2.5 mW | 2.12 | tt only | met |
-| pad_gain | -1.5 to 0 dB | -0.078 | -0.084 | met |
-| pad_flatness | at most 0.5 dB | 0.260 | 0.260 | met |
-| testmode_filter | at most 0.1 dB | 0.060 | 0.060 | met |
-| cmfb_stability | at least 60 deg | 92.0 | 91.4 | met |
-| startup | at most 5 us | 2.48 | 5.13 at ss_cold | missed, pending |
+| pad_gain | -1.5 to 0 dB | -0.078 | -0.083 at ff_hot | met |
+| pad_flatness | at most 0.5 dB | 0.260 | 0.260 at tt | met |
+| testmode_filter | at most 0.1 dB | 0.060 | 0.060 at tt | met |
+| cmfb_stability | at least 60 deg | 82.6 | 81.5 at ss_cold | met |
+| startup | at most 5 us | 2.07 | 3.77 at ss_cold | met |
 | core_ratio (signoff/foygm_core.toml) | -2 to 2 % | met | met | SIGNOFF PASS |
 | model, sequencer, flow rows | | not built | | pending |
 
@@ -68,11 +68,19 @@ The project's own rows:
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| ibuf_below_vdd | at least 0 mV | 745 | 699 | met |
-| rbias_pin_ripple | at most 1 % | 1.4e-7 | 5.7e-6 | met |
-| cm_error | -30 to 30 mV | -0.55 | -26.1 | met |
-| bias_gm (supply term of unit gm) | -2 to 2 % | 1.49 | 1.83 | met |
-| sat_margin | at least 50 mV | -29 at 85 C, 1.08 V | -79 at ss_cold, 85 C, 1.08 V | missed, pending |
+| ibuf_below_vdd | at least 0 mV | 745 | 699 at ff_hot | met |
+| rbias_pin_ripple | at most 1 % | 1.5e-7 | 2.1e-5 at ss_cold | met |
+| cm_error | -30 to 30 mV | -0.45 | -25.4 at ff_hot | met |
+| bias_gm (supply term of unit gm) | -2 to 2 % | -1.49 to 1.49 | 1.83 at ff_hot, -20 C, 1.32 V | met |
+| sat_margin | at least 50 mV | -29.8 at 85 C, 1.08 V | -79.5 at ss_cold, 85 C, 1.08 V | missed, pending |
+
+Four figures of the design review are not met either and stand in
+signoff/pending with three recorded attempts each (design failures, notes
+17, 21, 23 and 24): the crossing at ss, 85 C, 1.08 V (code ratio 2.99 %,
+passband gain -2.00 dB), the saturation margin above, the unit gain G / go
+at 85 C (14.3 at ff, 1.08 V, against 40) and gm/ID of M1 at -20 C (10.0
+against 8.5). The first three share one cause: at 85 C and 1.08 V the
+tail, M1, cascode and loads do not fit in the supply with margin.
 
 doc/response_tt.png shows the response at every code at tt. It is generated
 by scripts/response.py from `signoff sim` of the ac bench at tt, and
