@@ -1,6 +1,6 @@
 * foygm composite: one gm_composite characterised
 * ==============================================================================
-* composite.sp    G, go, capacitance, residual gm, HD3 and noise factor
+* composite.sp    G, go, capacitance, residual gm, HD3, noise factor, gm/ID
 * ==============================================================================
 * The composite and a lone unit are biased by the bias block with the external
 * resistor, with every output held at vcm through a 0 V source so that the
@@ -49,6 +49,14 @@ op
 let high = v(vdd)
 set highv = "$&high"
 echo "vcm_v = $&v(vcm)"
+
+* operating point of the lone unit's M1 and tail, from the PSP model
+let m1gm = @n.xunit.xm1.nsg13_lv_nmos[gm]
+let m1id = @n.xunit.xm1.nsg13_lv_nmos[ids]
+let m1gmid = m1gm / m1id
+let tailua = 1e6 * @n.xunit.xm5.nsg13_lv_nmos[ids]
+echo "m1_gm_over_id = $&m1gmid"
+echo "tail_ua = $&tailua"
 setplot const
 let high = $highv
 let g = vector(2)

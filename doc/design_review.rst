@@ -182,11 +182,10 @@ figures are from the whole sign-off run in CI, in a clean clone, on
        from its source instead of an operating point of its own. Every
        bench but noise and cmfb_loop uses KLU: the whole sign-off runs in
        CI before and after that change gave the same figures to five
-       digits, but for the ripple on rbias, below 3e-5 % in both. The
-       benches are listed longest run first, so that the short runs fill
-       the cores at the end.
-     - CI wall time CI_MIN minutes in a clean clone on 8 cores (31 before
-       KLU, 28 with KLU before the benches were reordered).
+       digits, but for the ripple on rbias, below 3e-5 % in both.
+     - CI wall time 28 minutes in a clean clone on 8 cores (31 before the
+       move to KLU); the slowest runs are cmfb_loop (10 minutes at
+       ss_cold) and startup (8 to 9 minutes a corner).
 
 The crossings were run once outside CI with `signoff sim` (passives against
 transistors in a scratch copy with two more corners), on the extracted core

@@ -348,8 +348,9 @@ need, and stays on the pending list with its worst figure.
 The design review aims at gm/ID of at most 8.5 for M1 at -20 C, for THD.
 With gm locked to rbias, gm/ID follows from M1's W/L and the temperature.
 The composite bench's lone unit at the bias of the filter gives 8.0 at tt
-and 10.0 at ss_cold (extracted composite, scratch print of the PSP gm and
-ids of M1). Three attempts are recorded:
+and 10.0 at ss_cold, at 17.2 and 13.5 uA a tail (m1_gm_over_id and tail_ua,
+signoff sim, extracted composite). Three attempts are recorded, each in a
+scratch copy with M1 and its copies resized:
 
 * first circuit, K = 4 core: 9.9 at ss_cold (operating point of the whole
   filter);
