@@ -244,9 +244,10 @@ near 0.43 ms of the 1 ms ramp with 20 pF (CI run in a clean clone, extracted
 core). That case completes when it runs alone and stops after the three
 cases before it, so the stop depends on the state that the earlier
 transients leave. Run whole with `signoff sim` at ff_hot, the deck still
-stopped with the KLU solver and with rshunt = 1e12, and completed with the
-largest step of the 1 ms ramps cut to 200 ns, with the same settling times
-to five digits. The bench now takes 200 ns steps on the 1 ms ramps.
+stopped with the KLU solver, alone and with rshunt = 1e12, and completed
+with KLU and the largest step of the 1 ms ramps cut to 200 ns, with the same
+settling times to five digits. The bench now takes 200 ns steps on the 1 ms
+ramps.
 
 20. Start-up at ss_cold past 5 us
 ---------------------------------
@@ -254,25 +255,26 @@ to five digits. The bench now takes 200 ns steps on the 1 ms ramps.
 With the 8 um by 2 um tail of note 18, the lock settled in 5.13 us after the
 1 us ramp at ss_cold with 1 fF on the pin, against the 5 us of the startup
 row (whole sign-off run, extracted core). With the 16 um by 1 um tail it was
-4.87 us. The larger tail gate charge on vbn slows the last part of the lock's
-settling. That guess was wrong: a run that saved the bias nodes showed the
-lock settled 2.7 us after the ramp, and the rest of the time went to the
-load gates (note 22).
+4.87 us. The first guess, that the larger tail gate charge on vbn slowed
+the lock, was wrong: a run that saved the bias nodes showed the lock settled
+2.7 us after the ramp, and the rest of the time went to the load gates
+(note 22), now mended.
 
 21. Saturation margin of the unit stack (not fixed)
 ---------------------------------------------------
 
 The row sat_margin asks for 50 mV above V_DS,sat (PSP vdss) on each
-conducting tail, M1, cascode and load. Two sums that the sizing cannot move
-keep it out of reach with this stack.
+conducting tail, M1, cascode and load. Two sums keep it out of reach with
+this stack.
 
 * At 1.08 V the four margins of one unit add up to vdd less the four
-  saturation voltages and the switch drops: 98 to 111 mV at 85 C at each
-  process (headroom bench, extracted core, whole sign-off run at the
-  8 um by 2 um tail), against the 200 mV that four margins of 50 mV need.
+  saturation voltages and the switch drops: 98 to 110 mV at 85 C at each
+  process (headroom bench, extracted core, whole sign-off run in CI),
+  against the 200 mV that four margins of 50 mV need.
 * The input and output common modes are both vcm, so the margins of M1 and
   its cascode add up to V_GS of M1 less the two saturation voltages, whatever
-  vcas is. At ff_hot, 85 C that sum is 9.5 mV at 1.08 V and 54 mV at 1.32 V.
+  vcas is. At ff_hot, 85 C that sum is 9.8 mV at 1.08 V and 55 mV at
+  1.32 V (same run).
 
 Three attempts are recorded with their figures:
 
@@ -283,7 +285,9 @@ Three attempts are recorded with their figures:
   the node-B common-mode loops (note 18), and the 8 um by 2 um tail then gave
   -79 mV on the tail at ss_cold, 85 C, 1.08 V;
 * vcas 0.26 V instead of 0.3 V above vcm (XRC of 260 um; headroom bench,
-  signoff sim at ff_hot with temp = 85): the worst margin there moved from
+  signoff sim at ff_hot with temp = 85, before the switches of note 22 and
+  while the bench still read code 7 on one unit only, as did the run it is
+  compared with): the worst margin there moved from
   0.7 to 2.8 mV at 1.08 V and from -6.9 to 6.2 mV at 1.32 V, the sum of M1
   and cascode staying at 8.7 and 54 mV; the step only trades one device
   against the other, so it was left at 0.3 V.
@@ -349,8 +353,8 @@ The design review aims at gm/ID of at most 8.5 for M1 at -20 C, for THD.
 With gm locked to rbias, gm/ID follows from M1's W/L and the temperature.
 The composite bench's lone unit at the bias of the filter gives 8.0 at tt
 and 10.0 at ss_cold, at 17.2 and 13.5 uA a tail (m1_gm_over_id and tail_ua,
-signoff sim, extracted composite). Three attempts are recorded, each in a
-scratch copy with M1 and its copies resized:
+signoff sim, extracted composite). Three attempts are recorded, the last
+two in a scratch copy with M1 and its copies resized:
 
 * first circuit, K = 4 core: 9.9 at ss_cold (operating point of the whole
   filter);
