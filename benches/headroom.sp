@@ -139,52 +139,52 @@ foreach code 7 0
   set worstname = none
   let expected = 0
   let read = 0
+
+  * the idle probe stands for the group of 4 below code 4, so from code 4
+  * up only the conducting probe is read
+  if $code > 3
+    set states = ( on )
+  else
+    set states = ( on off )
+  end
+
   let position = 1
   while position <= 8
     set at = "$&position"
-    foreach state on off
-
-      * the idle probe stands for the group of 4 below code 4; ngspice's
-      * continue leaves every loop up to the outermost, so a flag skips it
+    foreach state $states
       strcmp same $state "off"
-      let skip = 0
-      if $same = 0 & $code > 3
-        let skip = 1
+      if $same = 0
+        set devices = ( $offdevices )
+        set kinds = ( $offkinds )
+        set counted = $offcounted
+        set unit = xoff
+      else
+        set devices = ( $ondevices )
+        set kinds = ( $onkinds )
+        set counted = $oncounted
+        set unit = xon
       end
-      if skip = 0
-        if $same = 0
-          set devices = ( $offdevices )
-          set kinds = ( $offkinds )
-          set counted = $offcounted
-          set unit = xoff
-        else
-          set devices = ( $ondevices )
-          set kinds = ( $onkinds )
-          set counted = $oncounted
-          set unit = xon
-        end
-        let expected = expected + $counted
+      let expected = expected + $counted
 
-        let index = 1
-        while index <= $#devices
-          set di = "$&index"
-          set name = {$names[$at]}.{$state}.{$devices[$di]}
-          set device = @n.xp{$at}.{$unit}.{$devices[$di]}.nsg13_lv_{$kinds[$di]}
-          let vds = 1000 * abs({$device}[vds])
-          let vdsat = 1000 * abs({$device}[vdss])
-          let margin = vds - vdsat
-          if index <= $counted
-            echo "code $code $name: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
-            let read = read + 1
-            if margin < worst
-              let worst = margin
-              set worstname = $name
-            end
-          else
-            echo "code $code $name: vds $&vds mV, switch in triode, not counted"
+      let index = 1
+      while index <= $#devices
+        set di = "$&index"
+        set name = {$names[$at]}.{$state}.{$devices[$di]}
+        set device = @n.xp{$at}.{$unit}.{$devices[$di]}.nsg13_lv_{$kinds[$di]}
+        let vds = 1000 * abs({$device}[vds])
+        let vdsat = 1000 * abs({$device}[vdss])
+        let margin = vds - vdsat
+        if index <= $counted
+          echo "code $code $name: vds $&vds mV, vdsat $&vdsat mV, margin $&margin mV"
+          let read = read + 1
+          if margin < worst
+            let worst = margin
+            set worstname = $name
           end
-          let index = index + 1
+        else
+          echo "code $code $name: vds $&vds mV, switch in triode, not counted"
         end
+        let index = index + 1
       end
     end
     let position = position + 1
