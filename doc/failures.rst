@@ -370,3 +370,16 @@ where the stack already has no margin (note 21), and a narrower replica
 pair leaves the lock without a clean operating point at ss_cold. THD, which
 the target serves, is met at every corner: -38.2 dBc at ss_cold against
 -36 dBc (whole sign-off run). The row stays on the pending list.
+
+25. Headroom bench read code 7 on one unit only
+-----------------------------------------------
+
+At code 7 the headroom bench skipped the idle probe with ngspice's
+`continue`, which left every loop up to the outermost: the code-7 pass read
+the conducting probe of the first composite and went on to code 0, and
+printed no worst figure and no error for code 7. The sat_margin figure came
+from code 0 alone. Found while reading the device lines of a sign-off run
+(ff_hot, 85 C, 1.08 V: -19.7 mV on a cascode at code 7 against a printed
+worst of -4.6 mV). The bench now picks its list of probe states per code
+instead of skipping one, and prints an Error line unless both codes run to
+their end. The worst figure stays at ss_cold, 85 C, 1.08 V, at code 0.

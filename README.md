@@ -153,7 +153,8 @@ Each leaf block is one SPICE file in circuit/. The table gives their ports.
 | test_mux | ap an bp bn mxa mxab mxb mxbb outp outn vdd vss |
 | test_buffer | inp inn padp padn ten tenb ibuf vddio vdd vss |
 
-The unit cell needs a cascode to reach a gain of 60 at tt, so gm_composite and
+The unit cell needs a cascode for its gain (G / go 64 at tt, composite bench
+on the extracted composite, `signoff sim` on 2026-12-23), so gm_composite and
 bias carry one more net than the plan gave them, vcas, the cascode gate bias
 from bias. biquad passes it on. Besides its main pair, dummy pair, steered
 tail and switched loads, each unit holds cascodes on both pairs, a 15 fF
