@@ -1,0 +1,6 @@
+* run at tt, 1.2 V, 27 C
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
+.include cells.spice
+.end
