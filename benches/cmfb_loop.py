@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from bench_netlist import BenchError, check_netlist, environment, strip_includes
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CODES = (0, 7)
@@ -25,14 +27,9 @@ NODES = {
     ("bq2", "a"): ("xdut.xbq2.ap", "xdut.xbq2.an"),
     ("bq2", "b"): ("outp", "outn"),
 }
-LEAF_CELLS = ("gm_composite", "cmfb_detector", "cmfb_servo", "bias", "code_driver", "test_mux", "test_buffer")
 SWEEP = "dec 40 10k 1g"
 FAILURE_PATTERNS = ("timestep too small", "checkvalid", "no convergence", "stepping failed", "operating point failed",
                     "transient op", "error")
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -95,10 +92,6 @@ def phase_margin(frequency, gain):
 # Netlists
 # ------------------------------------------------------------------------------
 
-def strip_includes(text):
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().lower().startswith(".include"))
-
-
 def probed_biquad(text):
     """Insert a probe pair between each servo and its composites."""
     text = strip_includes(text)
@@ -122,17 +115,6 @@ def probed_top(text):
     if not re.search(r"^\.subckt\s+foygm\s", text, re.IGNORECASE | re.MULTILINE):
         raise BenchError("foygm: subcircuit not found")
     return ".include biquad_probed.sp\n" + text
-
-
-def check_netlist(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist ({error})") from None
-    missing = [cell for cell in LEAF_CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)]
-    if missing:
-        raise BenchError(f"netlist lacks {', '.join(missing)}")
 
 
 # ------------------------------------------------------------------------------
@@ -264,12 +246,7 @@ def common_mode_errors(values):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from None
+    folder, header, netlist = environment()
     check_netlist(netlist)
 
     deck = write_deck(folder, header, netlist)

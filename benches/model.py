@@ -11,11 +11,11 @@ import sys
 import numpy as np
 
 import model_fit as fit
+from bench_netlist import BenchError, check_netlist, environment, strip_includes
 from model_fit import FitError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-LEAF_CELLS = ("gm_composite", "cmfb_detector", "cmfb_servo", "bias", "code_driver", "test_mux", "test_buffer")
 CODES = range(8)
 NODES = ("a1", "b1", "a2", "b2")
 # Three points, because ac lin 2 returned only the first.
@@ -29,10 +29,6 @@ VLIN_SPREAD = 0.05          # units are identical, so vlin must agree at both co
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|"
                      r"simulation\(s\) aborted|unable to open|undefined parameter|no such command|"
                      r"too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -53,10 +49,6 @@ def logical_lines(text):
         else:
             lines.append(line.strip())
     return lines
-
-
-def strip_includes(text):
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().lower().startswith(".include"))
 
 
 def element(line):
@@ -453,13 +445,6 @@ def compile_model(folder):
     return osdi
 
 
-def check_netlist(path):
-    text = read(path)
-    missing = [cell for cell in LEAF_CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)]
-    if missing:
-        raise BenchError(f"netlist lacks {', '.join(missing)}")
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -480,12 +465,7 @@ FIGURES = (
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from None
+    folder, header, netlist = environment()
     check_netlist(netlist)
 
     # blocks at this corner
