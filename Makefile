@@ -88,7 +88,7 @@ drift-plot: setup
 # Model over input level and code, no sign-off rows
 # ------------------------------------------------------------------------------
 
-linearity: setup
+linearity: setup model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/linearity.py
 
 # ------------------------------------------------------------------------------
@@ -122,7 +122,7 @@ flow:
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: setup
+signoff: setup model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 clean:

@@ -15,6 +15,8 @@ from bench_netlist import BenchError, check_netlist, environment, strip_includes
 from model_fit import FitError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_SOURCE = os.path.join(ROOT, "models", "foygm.va")
+MODEL = os.path.join(ROOT, "build", "models", "foygm.osdi")
 
 CODES = range(8)
 NODES = ("a1", "b1", "a2", "b2")
@@ -436,12 +438,15 @@ def node_loads(folder):
     return loads
 
 
-def compile_model(folder):
-    osdi = os.path.join(folder, "foygm.osdi")
-    result = subprocess.run(["openvaf", os.path.join(ROOT, "models", "foygm.va"), "-o", osdi],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(osdi):
-        raise BenchError(f"openvaf failed: {result.stdout.strip()} {result.stderr.strip()}")
+def compiled_model(osdi=MODEL, source=MODEL_SOURCE):
+    """The model that make model compiled, which must be newer than its source."""
+    name = os.path.relpath(osdi, ROOT)
+    if not os.path.isfile(osdi):
+        raise BenchError(f"{name} is missing, so run make model")
+    if not os.path.isfile(source):
+        raise BenchError(f"{os.path.relpath(source, ROOT)} is missing")
+    if os.path.getmtime(osdi) < os.path.getmtime(source):
+        raise BenchError(f"{name} is older than {os.path.relpath(source, ROOT)}, so run make model")
     return osdi
 
 
@@ -467,6 +472,7 @@ FIGURES = (
 def main():
     folder, header, netlist = environment()
     check_netlist(netlist)
+    osdi = compiled_model()
 
     # blocks at this corner
     elements = load_elements(read(os.path.join(ROOT, "circuit", "biquad.sp")),
@@ -485,7 +491,6 @@ def main():
     # model and transistors at every code
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
-    osdi = compile_model(model_folder)
     card = os.path.join(model_folder, "foygm_fit.lib")
     with open(card, "w") as handle:
         handle.write(model_card(parameters) + "\n")

@@ -46,11 +46,11 @@ def fit_folder(corner):
 
 def fitted_files(folder):
     files = {"header": os.path.join(folder, "header.spice"),
-             "osdi": os.path.join(folder, "model", "foygm.osdi"),
              "card": os.path.join(folder, "model", "foygm_fit.lib")}
     missing = [path for path in files.values() if not os.path.isfile(path)]
     if missing:
         raise LinearityError(f"the model bench left no {', '.join(missing)}")
+    files["osdi"] = model.compiled_model()
     return files
 
 

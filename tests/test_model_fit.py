@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -310,3 +311,47 @@ def test_sections_in_signal_order():
     first, second = model.sections(top)
     assert first[1][:2] == ["inp", "inn"]
     assert second[1][:2] == first[1][2:4]
+
+
+# ------------------------------------------------------------------------------
+# Compiled model
+# ------------------------------------------------------------------------------
+
+def model_files(tmp_path, osdi_age, source_age):
+    osdi, source = tmp_path / "foygm.osdi", tmp_path / "foygm.va"
+    osdi.write_bytes(b"\x7fELF")
+    source.write_text("module foygm_va; endmodule\n")
+    now = 1.7e9
+    os.utime(osdi, (now - osdi_age, now - osdi_age))
+    os.utime(source, (now - source_age, now - source_age))
+    return str(osdi), str(source)
+
+
+def test_model_newer_than_source_is_used(tmp_path):
+    osdi, source = model_files(tmp_path, osdi_age=10, source_age=100)
+    assert model.compiled_model(osdi, source) == osdi
+
+
+def test_model_older_than_source_fails(tmp_path):
+    osdi, source = model_files(tmp_path, osdi_age=100, source_age=10)
+    with pytest.raises(model.BenchError, match="older than .*make model"):
+        model.compiled_model(osdi, source)
+
+
+def test_missing_model_fails(tmp_path):
+    osdi, source = model_files(tmp_path, osdi_age=10, source_age=100)
+    os.remove(osdi)
+    with pytest.raises(model.BenchError, match="missing, so run make model"):
+        model.compiled_model(osdi, source)
+
+
+def test_missing_model_source_fails(tmp_path):
+    osdi, source = model_files(tmp_path, osdi_age=10, source_age=100)
+    os.remove(source)
+    with pytest.raises(model.BenchError, match="foygm.va is missing"):
+        model.compiled_model(osdi, source)
+
+
+def test_bench_uses_the_model_of_make_model():
+    assert model.MODEL == str(ROOT / "build" / "models" / "foygm.osdi")
+    assert model.MODEL_SOURCE == str(ROOT / "models" / "foygm.va")

@@ -114,7 +114,8 @@ make test      # tests of the measurement scripts
 ```
 
 `make model` compiles the Verilog-A model with OpenVAF into build/models,
-`make linearity` fits it at tt and runs it over input level and code,
+where benches model and sequencer read it (bench model fails when it is
+older than models/foygm.va), `make linearity` fits it at tt and runs it over input level and code,
 `make sequencer` runs the sequencer's reset test and its bench around the
 model, and `make flow` takes the sequencer through the kit's stock
 OpenROAD flow in build/flow (its `make lvs` fails as installed and is not
