@@ -554,9 +554,10 @@ outputs, the test mux and the output load. The losses of the node
 capacitances grow as f^2, as the transistors' do, through one series
 resistance on half of each node's capacitance. The code, mux and test pins
 are analog inputs with a threshold at vdd / 2, 20 mV wide. In test mode the
-pads carry the selected biquad's output about a fixed pad common mode
-(vpad0, 1.9 V), which is not fitted. The model is continuous
-in time and holds no event or delay operator.
+pads carry the selected biquad's output at unit gain about ground, because
+no bench reads the model's pad common mode or gain (bench sequencer matches
+the pad signal only against the model's own references). The model is
+continuous in time and holds no event or delay operator.
 
 Bench model fits the model at each corner and compares it with the
 transistors. In each run it simulates the extracted composite on the bias

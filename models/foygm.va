@@ -78,8 +78,6 @@ module foygm_va (inp, inn, outp, outn, vcm, code0, code1, code2, mux_sel, test_e
     parameter real vcm0   = 0.852   from (0:inf);   // output common mode (V)
     parameter real rvcm   = 1e3     from (0:inf);   // source resistance of the vcm pin (ohm)
     parameter real vswing = 0.02    from (0:inf);   // width of the logic threshold (V)
-    parameter real kpad   = 0.99    from [0:inf);   // pad gain in test mode
-    parameter real vpad0  = 1.9     from [0:inf);   // pad common mode in test mode (V)
     parameter real idd    = 1.77e-3 from [0:inf);   // supply current (A)
     parameter real rin    = 1e12    from (0:inf);   // input leakage resistance per side (ohm)
 
@@ -185,10 +183,10 @@ module foygm_va (inp, inn, outp, outn, vcm, code0, code1, code2, mux_sel, test_e
         V(outn, vss) <+ vcm0 - 0.5 * V(b2);
         I(vcm, vss)  <+ (V(vcm, vss) - vcm0) / rvcm;
 
-        // test path: either biquad's output on the pads
-        pad = kpad * ((1 - mux) * V(b1) + mux * V(b2));
-        V(padp, vss) <+ test * (vpad0 + 0.5 * pad);
-        V(padn, vss) <+ test * (vpad0 - 0.5 * pad);
+        // test path: either biquad's output on the pads, about ground
+        pad = (1 - mux) * V(b1) + mux * V(b2);
+        V(padp, vss) <+ 0.5 * test * pad;
+        V(padn, vss) <+ -0.5 * test * pad;
 
         // supply
         I(vdd, vss) <+ idd;
