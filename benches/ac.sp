@@ -10,7 +10,7 @@ Vsp    srcp   vcm    dc 0 ac 0.5
 Vsn    srcn   vcm    dc 0 ac 0.5 180
 
 .control
-save outp outn vdd
+save inp inn outp outn vdd
 * the supply level from its source; an operating point here would only
 * cost time, since each ac analysis finds its own
 let high = @vdd[dc]
@@ -42,6 +42,14 @@ while code >= 0
   if fc <= 0
     echo "ac.sp: no f-3dB found at code $&code"
     quit 1
+  end
+  * passband gain at the thd tone, f-3dB/3 of the code's nominal cutoff, for
+  * the function rows away from the corners' own supply and temperature
+  if code = 0 | code = 7
+    let pin = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let tone = 40e6 * (4 + code) / 33
+    meas ac gaintone find pin at = $&tone
+    echo "gain_tone_db = $&gaintone"
   end
   let hmax = vecmax(h)
   let f3[code] = fc

@@ -1,6 +1,6 @@
-* foygm biasgm: unit transconductance from the bias block
+* foygm biasgm: unit transconductance and gain from the bias block
 * ==============================================================================
-* biasgm.sp    unit gm over supply and temperature
+* biasgm.sp    unit gm and unit gain over supply and temperature
 * ==============================================================================
 * The bias block with the external resistor biases one unit at code on, with
 * its outputs held at vcm through 0 V sources so that the output current is
@@ -8,7 +8,9 @@
 * and temperature come first, then 1.2 V at the same temperature, which gives
 * the supply term, then 1.2 V and 27 C. The lock carries a designed slope
 * over temperature against the fall of the unit gain, so only the supply term
-* has a row and the change against 27 C is printed for the record.
+* has a row and the change against 27 C is printed for the record. The unit
+* gain A = gm / go and the change of 1/A against 1.2 V and 27 C, which moves
+* the top-code cutoff by about 2.5 % for each 0.01, come from the same runs.
 
 .include ../circuit/gm_composite.sp
 .include ../circuit/bias.sp
@@ -36,13 +38,14 @@ Cvcm   vcm    0      0.2p
 * unit, on
 Vip    inp    vcm    dc 0 ac 0.5
 Vin    inn    vcm    dc 0 ac 0.5 180
-Vop    outp   vcm    0
-Von    outn   vcm    0
+Vop    outp   vcm    dc 0 ac 0
+Von    outn   vcm    dc 0 ac 0 180
 XUNIT  inp inn outp outn vbn vbp vcas vbp vdd 0 vdd 0 gm_unit
 
 .control
 save vdd vbn vbp vcas vcm vop#branch von#branch
 let gm = vector(3)
+let go = vector(2)
 
 * run condition
 op
@@ -51,6 +54,18 @@ ac lin 1 1meg 1meg
 let response = i(vop) - i(von)
 let gm[0] = real(response)
 destroy all
+alter vip ac = 0
+alter vin ac = 0
+alter vop ac = 0.5
+alter von ac = 0.5
+ac lin 1 1meg 1meg
+let response = i(vop) - i(von)
+let go[0] = -real(response)
+destroy all
+alter vip ac = 0.5
+alter vin ac = 0.5
+alter vop ac = 0
+alter von ac = 0
 
 * 1.2 V at the run temperature
 alter vdd dc = 1.2
@@ -68,6 +83,14 @@ ac lin 1 1meg 1meg
 let response = i(vop) - i(von)
 let gm[1] = real(response)
 destroy all
+alter vip ac = 0
+alter vin ac = 0
+alter vop ac = 0.5
+alter von ac = 0.5
+ac lin 1 1meg 1meg
+let response = i(vop) - i(von)
+let go[1] = -real(response)
+destroy all
 
 let here = 1e6 * gm[0]
 let reference = 1e6 * gm[1]
@@ -77,4 +100,10 @@ echo "unit_gm_us = $&here"
 echo "unit_gm_ref_us = $&reference"
 echo "unit_gm_change_pct = $&change"
 echo "unit_gm_supply_pct = $&supply"
+let gain = gm[0] / go[0]
+let gainref = gm[1] / go[1]
+let inverse = go[0] / gm[0] - go[1] / gm[1]
+echo "unit_gain = $&gain"
+echo "unit_gain_ref = $&gainref"
+echo "inverse_gain_change = $&inverse"
 .endc
