@@ -466,6 +466,7 @@ proc draw_unit {} {
         device $name sg13_lv_nmos $key [snap $centre] $y_tail_gate top
         set x [expr {$centre + $right + 0.6}]
     }
+    set tail_end $x
 
     # clamps just over the cascodes, each drain on its column
     # The clamps sit in their own small well so the drain columns stay short.
@@ -677,7 +678,7 @@ proc draw_unit {} {
     connect_rail XM8 S $y_vdd
     # The capacitor row must leave TopMetal1 space to the next unit's.
     set cap_end [expr {$x_centre(XC1) - $x_centre(XC2) + $cap_w + 1.64}]
-    set unit_width [snap [expr {max($load_end + 0.3, $switch_end + 0.3, $x_switch_end + 0.3, $cap_end)}]]
+    set unit_width [snap [expr {max($load_end + 0.3, $switch_end + 0.3, $x_switch_end + 0.3, $cap_end, $tail_end + 0.3)}]]
 
     # local tracks of the switch row
     set src_x [concat [xs XM8 D] [xs XM10 S] [xs XM9 S] [xs XM11 S] [xs XM12 S]]
