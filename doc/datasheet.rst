@@ -133,9 +133,10 @@ also those of the benches.
 
 The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.08 V,
 -20 C, resistors, capacitors and bipolars wcs, vddio 2.97 V) and ff_hot (ff
-devices, 1.32 V, 85 C, bcs, vddio 3.63 V). The rows drift, bias_gm and
-sat_margin are also run at 1.08 and 1.32 V and at -20 and 85 C at each
-corner's process.
+devices, 1.32 V, 85 C, bcs, vddio 3.63 V). The rows drift, bias_gm,
+sat_margin, unit_gain and unit_gain_change are also run at 1.08 and 1.32 V
+and at -20 and 85 C at each corner's process, and function_hot_low and
+code_ratio_hot_low at 85 C and 1.08 V.
 
 4. Electrical characteristics
 =============================
@@ -340,7 +341,7 @@ come from the same run.
      - -2 to 2 %
      - -1.49 to 1.49
      - 1.83 (ff, -20 C, 1.32 V)
-     - extracted core
+     - schematic
    * - sat_margin
      - worst V_DS - V_DS,sat of the unit stack, over supply and temperature
      - at least 50 mV
@@ -348,7 +349,48 @@ come from the same run.
      - -79.5 (ss, 85 C, 1.08 V, missed)
      - extracted core
 
-Both missed rows, drift and sat_margin, are open items (section 11).
+Four more rows of the project's own hold the function and code ratio at 85 C
+and 1.08 V at every process and the gain of one unit at every drift point.
+Their figures come from `signoff sim` of benches ac and biasgm at the three
+corners on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 14 12 16 10
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - Worst
+     - Source
+   * - function_hot_low
+     - small-signal gain at f-3dB/3, codes 0 and 7, 85 C, 1.08 V
+     - -1.0 to 0.5 dB
+     - -1.49
+     - -2.09 (ss, missed)
+     - extracted core
+   * - code_ratio_hot_low
+     - f-3dB against the code ratio, 85 C, 1.08 V
+     - -2 to 2 %
+     - 0.94
+     - 2.99 (ss, missed)
+     - extracted core
+   * - unit_gain
+     - gm / go of one conducting unit on the bias block
+     - at least 21
+     - 12.6 (85 C, 1.08 V)
+     - 9.3 (ff, 85 C, 1.08 V, missed)
+     - schematic
+   * - unit_gain_change
+     - 1/A against 1.2 V and 27 C, same process
+     - -0.01 to 0.01
+     - 0.065 (85 C, 1.08 V)
+     - 0.091 (ff, 85 C, 1.08 V, missed)
+     - schematic
+
+The missed rows, drift, sat_margin and the four above, are open items
+(section 11).
 
 5. Cutoff codes
 ===============
@@ -719,13 +761,17 @@ and the node capacitance are the same at every code.
 11. Open items
 ==============
 
-Two rows of the specification and three figures of the design review are
-not met. Each stays on the pending list (signoff/pending) with its best
-figure (the two rows from the whole sign-off run of section 4, extracted
-core), and analysis with three recorded attempts is in the design failures
-(doc/failures.rst, notes 17, 21, 23 and 24). They share one cause: at 85 C
-and 1.08 V the tail, M1, cascode and loads of a unit do not fit in the
-supply with margin, so the unit's gain and transconductance fall there.
+One row of the specification, five rows of the project's own and one figure
+of the design review are not met. Each stays on the pending list
+(signoff/pending) with its best figure (drift and sat_margin from the whole
+sign-off run of section 4, the rows at 85 C and 1.08 V and the unit gain
+from `signoff sim` of benches ac and biasgm at the three corners), and
+analysis with three recorded attempts is in the design failures
+(doc/failures.rst, notes 17, 21, 23 and 24). All but the last share one
+cause: at 85 C and 1.08 V the tail, M1, cascode and loads of a unit do not
+fit in the supply with margin, so the unit's gain and transconductance fall
+there. Two other unit stacks were tried against it (notes 29 to 34), and the
+landed unit stays.
 
 .. list-table::
    :header-rows: 1
@@ -743,14 +789,22 @@ supply with margin, so the unit's gain and transconductance fall there.
      - at least 50 mV
      - -79.5 mV
      - ss_cold process, 85 C, 1.08 V
-   * - crossing at ss, 85 C, 1.08 V
-     - code ratio 2 %, gain -1.0 dB
-     - 2.99 %, -2.00 dB
-     - ac and thd benches by `signoff sim`, extracted core
-   * - unit gain G / go
-     - at least 40
-     - 14.3 at 85 C
-     - ff, 1.08 V, composite bench by `signoff sim`, extracted composite
+   * - function_hot_low (project's row)
+     - -1.0 to 0.5 dB
+     - -2.09 dB
+     - ss, 85 C, 1.08 V, bench ac, extracted core
+   * - code_ratio_hot_low (project's row)
+     - -2 to 2 %
+     - 2.99 %
+     - ss, 85 C, 1.08 V, bench ac, extracted core
+   * - unit_gain (project's row)
+     - at least 21
+     - 9.3
+     - ff, 85 C, 1.08 V, bench biasgm, schematic
+   * - unit_gain_change (project's row)
+     - -0.01 to 0.01
+     - 0.091
+     - ff, 85 C, 1.08 V, bench biasgm, schematic
    * - gm/ID of M1 at -20 C
      - at most 8.5
      - 10.0

@@ -209,7 +209,9 @@ with the 2 um load-gate pass switches, ac and thd with no mismatch samples:
      - code_ratio 2.99 % (three codes outside 2 %), top code 31.9 MHz,
        passband gain -2.00 dB at the thd tone (function row missed), THD
        -43.2 dBc. Same stack limit as the drift row (design failures,
-       note 17); listed in signoff/pending as crossing_ss_85c_108v.
+       note 17). The case is now held by the project's own rows
+       function_hot_low and code_ratio_hot_low (bench ac at 85 C and 1.08 V
+       at every process), pending.
    * - ff, 85 C, 1.08 V
      - code_ratio -1.04 %, peaking 0 dB, top code 41.5 MHz: met.
    * - ff, -20 C, 1.32 V
@@ -220,3 +222,101 @@ with the 2 um load-gate pass switches, ac and thd with no mismatch samples:
      - code_ratio 1.26 %, peaking 0.001 dB, top code 37.1 MHz: met.
    * - ss, -20 C, 1.08 V
      - this is corner ss_cold of the sign-off run: every built row met.
+
+4. Review of revision 3 and the trial of two stacks
+===================================================
+
+Revision 3 of the plan asked for two unit stacks to be tried side by side on
+one composite with its bias, stack S (the uncascoded unit of the seed paper
+with a steered cross-coupled pair and a lock slope) and stack C (the cascoded
+unit with a series-resistor lead in place of its advance capacitors), and for
+the one that meets drift, function and sat_margin at the trial points to be
+carried through. The table gives the worst figure of each stack over the six
+trial points (tt at 27 C and 1.2 V; ss and ff at 85 C and 1.08 V; ss at -20 C
+and 1.08 V; ff at -20 C at 1.08 and 1.32 V), from the trial composite bench
+with its bias, bench core and a start-up bench of one composite, all on the
+schematic by `signoff sim --schematic --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Stack S, first cut
+     - Stack C
+   * - Unit gm, tt (uS)
+     - 69.5
+     - 67.7
+   * - G / go, worst point
+     - 21.4 (ss, 85 C, 1.08 V, code 0)
+     - 20.0 (ff, 85 C, 1.08 V)
+   * - Change of 1/A from 27 C, 1.2 V
+     - 0.035 (ff, 85 C, 1.08 V)
+     - 0.033 (ff, 85 C, 1.08 V)
+   * - Worst saturation margin
+     - 26.7 mV, tail (ss, 85 C, 1.08 V)
+     - -47.1 mV, tail (ss, 85 C, 1.08 V)
+   * - Input, output per side, tt (fF)
+     - 117, 232 to 260
+     - 121, 233 to 254
+   * - Damping-connection code error
+     - 0.76 %
+     - 0.90 % (47 ohm lead)
+   * - Start-up, tt and ss_cold (us)
+     - 2.54, 4.33
+     - 2.05, 3.60
+   * - HD3 of a lone unit, worst (dBc)
+     - -39.3 (ss, -20 C)
+     - -39.3 (ff, -20 C)
+
+Neither stack met the three rows at the trial points. Stack S kept M1 with
+about a threshold voltage of margin and so had the larger budget for the tail
+and loads, and it was taken further on the whole filter (schematic, bench
+drift at all twelve points): wider loads (28u+4u) and tail (36u/2u), a
+weak-inversion cross pair with its own tail, and M1 widths from 1 to 1.5 um.
+At M1 of 1.1u every drift point but two lay within 5 % (-7.5 % at ss, 85 C,
+1.08 V and -5.3 % at ss, -20 C, 1.08 V) with THD at ss_cold of -37.3 dBc, and
+with the capacitors fitted again it met code ratio, peaking, THD, function,
+start-up and the two rows at 85 C and 1.08 V on the schematic. Its common-mode
+loops were positive feedback at tt and ss_cold, and its drawn composite puts
+1.87 pF of parasitics on node A of biquad 2 against 1.71 pF, so the cascoded
+unit stays (design failures, notes 29 to 34).
+
+The five findings of the review of revision 3 stand as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Fix
+     - Run and status
+   * - D1
+     - In both trial stacks an idle unit with its load gates on vdd kept a
+       residual gm of 0.00012 % or less at ff, 85 C, 1.08 V without the load
+       source switch, and the switch went with its copies in the bias and
+       the servo.
+     - Trial composite benches (schematic); cmerror -17.5 to 4.6 mV with
+       stack C. The landed unit keeps the switch and its copies.
+   * - D2
+     - Stack S with the cross pair and the lock slope held G / go at 21 or
+       more, but 1/A still moved 0.034 at 85 C and 1.08 V. The project's own
+       rows unit_gain and unit_gain_change now print A and its change on the
+       bias block at every drift point.
+     - Bench biasgm: A of 9.3 to 16.3 at 85 C and 1.08 V on the landed unit,
+       pending with the drift row.
+   * - D3
+     - A series resistor on the integrating capacitor: 47 ohm of rppd on
+       bench core's capacitor gave a worst code error of 0.03 % at tt with
+       stack C. Stack S met code ratio on the whole filter with an rsil of 1 um
+       by 1 um in series with every capacitor.
+     - Bench core and bench ac (schematic). The landed unit keeps its advance
+       capacitors.
+   * - D4
+     - Fine tuning is not built yet.
+     - None.
+   * - D5
+     - The load-gate pass switches were scaled with the load gate area in
+       both stacks (3u and 4u).
+     - Bench startup at ss_cold: 4.27 us with stack S and the doubled loads
+       (schematic).

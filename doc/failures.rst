@@ -419,3 +419,107 @@ a reorder inside a plain Newton pass (`signoff sim` at tt). The script now
 fails on a failed operating point, stepping, transient operating point or
 analysis, and no longer on the warning, and runs with KLU: the same phase
 margins at tt in 211 s instead of 431 s.
+
+29. Cascoded stack with a series-resistor lead (not carried through)
+--------------------------------------------------------------------
+
+The cascoded unit was tried with its four advance capacitors replaced by a
+resistor in series with the integrating cap_cmim, the freed capacitance spent
+on loads of 21u+3u and cascodes of 8u/0.5u, steering switches of 4u and no
+load source switch (trial composite bench with its bias, schematic, `signoff
+sim --schematic` at the six trial points of the design review). The two sums
+of note 21 rose by 10 to 20 mV (M1 and cascode) and 21 to 47 mV (tail and
+load), not by the 90 and 50 to 90 mV they lack: the tail kept -47 mV at ss,
+85 C, 1.08 V and the cascode 34 mV at ff, 85 C, 1.08 V, and G / go fell to
+20.0 at ff, 85 C, 1.08 V. The composite's input fell 264 fF and its output
+rose 78 fF per side, so node A of biquad 2 stays over its budget. The stack
+was not carried through.
+
+30. Cross-coupled pair on the tail node of the uncascoded unit
+--------------------------------------------------------------
+
+The uncascoded unit needs a negative conductance for its gain. A narrow long
+cross-coupled pair on the pair's own source node (0.15u/6u) takes a fixed 3 to
+5 % of the tail and gave G / go of 21 to 107 over the trial points (schematic).
+The kit's generator cannot draw it: below 0.3 um width its own gate strip lies
+0.12 to 0.16 um from the source and drain metal1, which fails M1.b inside the
+device cell. At 0.3u/12u, the same W/L, the gate area on each output became 4
+times larger: the composite's output capacitance rose to 638 to 725 fF per
+side on the schematic and 903 to 988 fF extracted, against the 1.70 pF that
+node A of biquad 2 may carry in all (composite bench at tt). The pair now runs
+in weak inversion at 0.3u/0.5u from a tail of its own (0.3u/2u on vbn) with
+its own steering switches. Its gm follows the lock current over temperature,
+and the output capacitance fell to 235 to 246 fF per side on the schematic,
+within 11 fF from code 0 to code 7.
+
+31. Headroom against THD in the uncascoded unit
+-----------------------------------------------
+
+Without a cascode the tail and the loads share what V_GS1 leaves of 1.08 V
+at 85 C, and M1 keeps about a threshold voltage of margin that nothing else
+can use. A wider M1 needs less current for the same gm and lowers V_GS1 and
+every saturation voltage, but raises gm/ID and the third harmonic at -20 C.
+Top-code drift at ss, 85 C, 1.08 V (bench drift) and THD at ss_cold (bench
+thd), both on the schematic with the capacitors of the landed filter and
+loads of 28u+4u:
+
+* M1 1u: -11.9 %, -38.0 dBc;
+* M1 1.1u: -7.5 %, -37.3 dBc;
+* M1 1.25u: -4.7 %, -35.8 dBc (THD missed);
+* M1 1.5u (cross pair on the tail node): -5.2 %, -33.2 dBc (THD missed).
+
+With M1 at 1.1u every other drift point lay within -5.3 to 4.7 %, the spread
+coming mostly from the supply (note 34).
+
+32. Loads of the uncascoded unit
+--------------------------------
+
+With the landed loads of 14u+2u per side and M1 at 1.1u, the top code fell
+15.0 % at ss and at tt, 85 C, 1.08 V (bench drift, schematic), with the loads
+within 30 mV of V_SD,sat. Loads of 28u+4u, with the servo diode, the vbp copy
+and the load-gate pass switches doubled with them, gave the figures of note
+31. Their drain capacitance and longer buses cost node capacitance (note 33).
+
+33. Common-mode loops and node capacitance of the uncascoded unit (not fixed)
+-----------------------------------------------------------------------------
+
+The uncascoded unit with M1 at 1.1u, the weak-inversion cross pair, a 36u/2u
+tail and loads of 28u+4u, with the cap_cmim sides fitted again from the lossy
+equations, met on the schematic at tt, ss_cold and ff_hot: code ratio (0.29 %
+worst), peaking (0.26 dB at ff_hot), THD (-37.4 dBc at ss_cold), the function
+row (-0.92 dB at ss_cold), start-up (4.27 us at ss_cold) and, at 85 C and
+1.08 V, the passband gain (-0.89 dB worst) and code ratio (0.81 % worst)
+(benches ac, thd and startup, `signoff sim --schematic`). Two faults stop it:
+
+* the common-mode loops were positive feedback at tt and ss_cold (bench
+  cmfb_loop: loop gain -33.8 and -30.2 at 10 kHz), the case of note 18 with
+  the wider tail;
+* drawn with the same matching as the landed core, the unit is 60.5 um wide,
+  and its extracted composite has 461 to 469 fF of output and 206 fF of input
+  capacitance per side (composite bench at tt), which puts 1.87 pF of
+  parasitics on node A of biquad 2 against the 1.71 pF that its Q wants at
+  this A.
+
+The landed cascoded unit stays in the filter.
+
+34. Supply term of the lock without replica cascodes
+----------------------------------------------------
+
+In the uncascoded bias the replica's M1 drains sit on the lock mirror, about
+vdd less V_SG, while the unit's drains sit at vcm. Through channel-length
+modulation the locked gm then follows vdd: unit gm moved -1.9 to +4.7 % from
+1.2 V to the supply extremes (bench biasgm, schematic, ss, 85 C, 1.08 V worst),
+against the 2 % of row bias_gm, and spread the top-code cutoff by 6 to 9 %
+between 1.08 and 1.32 V. NMOS cascodes that hold the replica drains at vcm
+would need a gate above vdd, so two small amplifiers held them there instead
+(one servoes the mirror gate so that x follows ya, one integrates ya against
+vcm and drives the tail copy). With both drains within 19 mV of vcm the
+supply term was still 1.8 % at -20 C: the pin voltage comes from a PMOS copy
+of the start-up current, whose current follows vdd through channel-length
+modulation, while half of the replica offset came from an NMOS sink that does
+not. Feeding that sink from a second PMOS copy through a diode gave both the
+same supply term, and unit gm then moved -0.77 to +1.05 % over the twelve
+drift points (bench biasgm, schematic). The two amplifiers made the lock ring
+after the 1 us supply ramp at ss_cold (bench startup, schematic: no settling
+in 20 us, 14 % ripple on the pin), which is not solved. The same mismatch of
+supply terms sits in the landed bias, where bias_gm is met at 1.83 %.

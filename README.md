@@ -13,8 +13,10 @@ locked to an external resistor by a replica unit, and the core
 in every position. A Verilog-A model, fitted at each corner from block
 simulations, follows the transistors' cutoff, and a SystemVerilog test
 sequencer steps the code and the biquad on each tester strobe. Every row is
-met at every corner except the cutoff drift and the stack's saturation margin
-at 85 C and 1.08 V (section 2). The datasheet is doc/datasheet.rst.
+met at every corner except the cutoff drift at 85 C and 1.08 V and the rows
+of the project's own that share its cause there: the stack's saturation
+margin, the function and code ratio at that point and the unit gain
+(section 2). The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -84,15 +86,27 @@ The project's own rows:
 | sat_margin | at least 50 mV | -29.8 at 85 C, 1.08 V | -79.5 at ss_cold, 85 C, 1.08 V | missed, pending |
 | model_code_ratio (model's own cutoffs) | -2 to 2 % | 0.21 | 0.57 at ss_cold | met |
 
-Three figures of the design review are not met either and stand in
-signoff/pending with three recorded attempts each (design failures, notes
-17, 23 and 24): the crossing at ss, 85 C, 1.08 V (code ratio 2.99 %,
-passband gain -2.00 dB, ac and thd benches by `signoff sim`), the unit gain
-G / go at 85 C (14.3 at ff, 1.08 V, against 40) and gm/ID of M1 at -20 C
-(10.0 against 8.5), the last two from the composite bench by `signoff sim`
-on the extracted composite. The crossing, the unit gain and the saturation
-margin share one cause (note 21): at 85 C and 1.08 V the tail, M1, cascode
-and loads do not fit in the supply with margin.
+Four more rows of the project's own hold the case of 85 C and 1.08 V at every
+process, and A of one unit on the bias block at every drift point. Their
+figures come from `signoff sim` of benches ac and biasgm at tt, ss_cold and
+ff_hot on 2026-12-23, ac with the extracted core and biasgm on the schematic.
+
+| row | limit | tt | worst | status |
+|---|---|---|---|---|
+| function_hot_low (gain at the thd tone, 85 C, 1.08 V) | -1.0 to 0.5 dB | -1.49 | -2.09 at ss | missed, pending |
+| code_ratio_hot_low (85 C, 1.08 V) | -2 to 2 % | 0.94 | 2.99 at ss | missed, pending |
+| unit_gain (A = gm / go of one unit) | at least 21 | 12.6 at 85 C, 1.08 V | 9.3 at ff, 85 C, 1.08 V | missed, pending |
+| unit_gain_change (1/A against 1.2 V, 27 C) | -0.01 to 0.01 | 0.065 at 85 C, 1.08 V | 0.091 at ff, 85 C, 1.08 V | missed, pending |
+
+gm/ID of M1 at -20 C (10.0 against the 8.5 that the design review aims at)
+is not met either and stands in signoff/pending with three recorded attempts
+(design failures, note 24). The drift row, the four rows above and the
+saturation margin share one cause (note 21): at 85 C and 1.08 V the tail,
+M1, cascode and loads do not fit in the supply with margin. Two other unit
+stacks were tried against it, the cascoded unit with a series-resistor lead
+and the uncascoded unit with a cross-coupled pair, and neither met the three
+rows with THD and node capacitance held (doc/design_review.rst, section 4,
+and design failures, notes 29 to 34), so the landed unit stays.
 
 The datasheet (doc/datasheet.rst) gives the code table, the model's fitted
 parameters and linearity record, the sequencer and its flow, and the curves:
@@ -113,7 +127,10 @@ make filter    # whole filter at tt: response table, plot and the figures of ac,
 make test      # tests of the measurement scripts
 ```
 
-`make model` compiles the Verilog-A model with OpenVAF into build/models,
+`python3 scripts/cap_sizing.py` gives the cap_cmim sides of the four nodes
+from the lossy node equations, given G and A of a composite and its input
+and output capacitance per side (composite bench) and the other loads of
+each node. `make model` compiles the Verilog-A model with OpenVAF into build/models,
 where benches model and sequencer read it (bench model fails when it is
 older than models/foygm.va), `make linearity` fits it at tt and runs it over input level and code,
 `make sequencer` runs the sequencer's reset test and its bench around the
