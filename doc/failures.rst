@@ -491,14 +491,22 @@ row (-0.92 dB at ss_cold), start-up (4.27 us at ss_cold) and, at 85 C and
 1.08 V, the passband gain (-0.89 dB worst) and code ratio (0.81 % worst)
 (benches ac, thd and startup, `signoff sim --schematic`). Two faults stop it:
 
-* the common-mode loops were positive feedback at tt and ss_cold (bench
-  cmfb_loop: loop gain -33.8 and -30.2 at 10 kHz), the case of note 18 with
-  the wider tail;
+* the node-B common-mode loops were positive feedback at tt and ss_cold
+  (bench cmfb_loop: loop gain -33.8 and -30.2 at 10 kHz), the case of note
+  18. The 36u/2u tail runs near weak inversion, where its gds (11 uS at tt)
+  follows gm rather than L, so a longer tail barely helps (9.4 uS at 4 um).
+  A 3/16 controlled share of the loads, a W/L 12 tail 3 um long and a
+  shorter servo mirror gave 70.9 to 104.9 degrees at the three corners, but
+  left the tail 0.66 mV over its 50 mV margin at ss, 85 C, 1.08 V (benches
+  cmfb_loop, cmerror and headroom, schematic);
 * drawn with the same matching as the landed core, the unit is 60.5 um wide,
   and its extracted composite has 461 to 469 fF of output and 206 fF of input
   capacitance per side (composite bench at tt), which puts 1.87 pF of
   parasitics on node A of biquad 2 against the 1.71 pF that its Q wants at
-  this A.
+  this A. With the tail in 4 um fingers and a substrate tie above the input
+  row (rule LU.b), the unit is 39.1 um wide and the composite has 442 to
+  449 fF and 187 fF, still 1.77 pF on that node: the wiring of the wider
+  loads and of the cross pair, not the bus length, carries most of it.
 
 The landed cascoded unit stays in the filter.
 
