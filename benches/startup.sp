@@ -10,9 +10,12 @@
 * conducting value comes from an operating point at full supply and must
 * exceed 1 mA, so a lock stuck at zero current cannot pass. A lock that never
 * settles prints the whole 20 us after the ramp. The 1 us ramp can start the
-* bias by coupling alone, so the 1 ms ramp shows the start-up leg. Each ramp
-* runs with 1 fF and with 20 pF, the largest capacitance allowed on the rbias
-* pin.
+* bias by coupling alone, so the 100 us ramp shows the start-up leg: with the
+* start-up resistor XRS opened, the lock stays at 15 nA after it at ss_cold
+* (at tt and ff_hot it starts without XRS too). A 1 ms ramp gave the same
+* figures at the three corners (settled before the ramp ends) in about three
+* times the run time of this deck. Each ramp runs with 1 fF and with 20 pF,
+* the largest capacitance allowed on the rbias pin.
 
 .include fixture.sp
 .option method=gear reltol=1e-4 klu
@@ -43,8 +46,8 @@ let floor = 1m
 let ramps = vector(4)
 let ramps[0] = 1u
 let ramps[1] = 1u
-let ramps[2] = 1m
-let ramps[3] = 1m
+let ramps[2] = 100u
+let ramps[3] = 100u
 let caps = vector(4)
 let caps[0] = 1f
 let caps[1] = 20p
@@ -58,10 +61,10 @@ while case lt 4
   let ramp = ramps[case]
   let stop = ramp + after
   let step = 50n
-  * 200 ns on the slow ramps: with 400 ns the 20 pF case at ff_hot stopped
-  * mid-ramp on a time step too small (design failures, note 19)
+  * 100 ns on the slow ramps: with 200 ns the 20 pF case at ff_hot stopped
+  * mid-ramp on a time step too small (design failures, notes 19 and 35)
   if ramp gt 10u
-    let step = 200n
+    let step = 100n
   end
   let capacitance = caps[case]
   alter @vdd[pwl] = [ 0 0 $&ramp $highv ]

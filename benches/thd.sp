@@ -2,8 +2,12 @@
 * ==============================================================================
 * thd.sp    transient tone at codes 0 and 7 for the FFT post-script
 * ==============================================================================
-* The tone is at a third of the code's nominal cutoff, 40 MHz x N / 11. Ten
-* periods are run and the post-script takes the last four.
+* The tone is at a third of the code's nominal cutoff, 40 MHz x N / 11. Seven
+* periods are run and the post-script takes the last four. The slowest pole
+* pair (Q 1.31) decays with a time constant of 2 Q / w-3dB, 0.14 of a tone
+* period at every code, so the start transient is down by about 190 dB
+* after the first three; ten periods gave the same THD and gain to 0.001 dB
+* at tt (bench thd, extracted core, by ngspice in a scratch folder).
 
 .include fixture.sp
 .option method=gear reltol=1e-4 klu
@@ -20,7 +24,7 @@ set highv = "$&high"
 * code 0
 let period = 1 / 4.8485e6
 let step = period / 256
-let stop = 10 * period
+let stop = 7 * period
 tran $&step $&stop 0 $&step
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -35,7 +39,7 @@ alter @vsp[sin] = [ 0 0.05 13.3333e6 0 0 0 ]
 alter @vsn[sin] = [ 0 0.05 13.3333e6 0 0 180 ]
 let period = 1 / 13.3333e6
 let step = period / 256
-let stop = 10 * period
+let stop = 7 * period
 tran $&step $&stop 0 $&step
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

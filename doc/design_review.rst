@@ -126,7 +126,8 @@ shortest run that shows it.
      - Settling is measured against the conducting value from an operating
        point at full supply, which must carry more than 30 mV on rbias, and
        a core that never reaches it prints the whole 20 us. Each case runs
-       with a 1 us and a 1 ms ramp.
+       with a 1 us and a slow ramp (1 ms at first, 100 us since the
+       start-up leg was shown to be needed after it at ss_cold).
      - Bench startup, the worst of its four cases.
    * - 3
      - The sequencer clears its state only on a strobe, so leaving and

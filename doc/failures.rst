@@ -531,3 +531,18 @@ drift points (bench biasgm, schematic). The two amplifiers made the lock ring
 after the 1 us supply ramp at ss_cold (bench startup, schematic: no settling
 in 20 us, 14 % ripple on the pin), which is not solved. The same mismatch of
 supply terms sits in the landed bias, where bias_gm is met at 1.83 %.
+
+35. Start-up transient stopped on the shorter slow ramp
+-------------------------------------------------------
+
+The slow supply ramp of bench startup was cut from 1 ms to 100 us to shorten
+CI: with the start-up resistor XRS opened the lock still stays at 15 nA after
+a 100 us ramp at ss_cold, so the case still needs the start-up leg. With the
+200 ns largest step of the 1 ms ramps, the 20 pF case at ff_hot stopped at
+45.9 us, mid-ramp, with "timestep too small" on rbias (`signoff sim`, bench
+startup at the three corners, extracted core), the stop of note 19. The same
+deck with 100 ns and with 50 ns steps completed every case at ff_hot with the
+same settling times to five digits and a ripple below 3e-7 %. With 100 ns
+the three corners gave the figures of the 1 ms ramp: settled before the end
+of both slow ramps, and 3.77 us worst on the 1 us ramp at ss_cold. The bench
+takes 100 ns steps on the 100 us ramps.
