@@ -321,3 +321,75 @@ The five findings of the review of revision 3 stand as follows.
        both stacks (3u and 4u).
      - Bench startup at ss_cold: 4.27 us with stack S and the doubled loads
        (schematic).
+
+5. Crossings of revision 3 and CI time
+======================================
+
+The landed unit stays, so the crossings were run again on it once, outside
+CI, with `signoff sim` of benches ac and thd on the extracted core (the other
+blocks as schematics), no mismatch samples, on 2026-12-23: the fast and cold
+points with `--corner ff_hot --at temp=-20 --at vdd=...`, and passives
+against transistors in a scratch copy with two more corners (ss devices with
+bcs passives at -20 C and 1.08 V, ff devices with wcs passives at 85 C and
+1.32 V). The rows at 85 C and 1.08 V ran at those two corners too. The
+points at 85 C and 1.08 V and at ss, -20 C, 1.08 V are held in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Crossing
+     - Result
+   * - ss, -20 C, 1.08 V
+     - corner ss_cold of the sign-off run: every built row met (THD
+       -38.2 dBc, start-up 3.77 us).
+   * - ss, 85 C, 1.08 V
+     - rows function_hot_low and code_ratio_hot_low in CI: -2.09 dB at the
+       thd tone and 2.99 % code ratio, missed and pending; drift -12.2 %.
+   * - ff, 85 C, 1.08 V
+     - the same rows: -1.55 dB and -1.04 %, gain missed and pending; drift
+       -6.0 %.
+   * - ff, -20 C, 1.32 V
+     - THD -35.98 dBc at code 7 against -36 dBc, missed (listed item
+       crossing_thd_ff_cold; design failures, note 36); -36.50 dBc at code
+       0; function -0.15 dB. The ac figures of section 3 stand for this unit:
+       code ratio -0.31 %, peaking 0.21 dB, top code 46.1 MHz.
+   * - ff, -20 C, 1.08 V
+     - THD -36.25 dBc, met by 0.25 dB; code ratio -0.49 %, peaking 0.12 dB,
+       top code 44.1 MHz, gain at the thd tone -0.20 dB: met.
+   * - ss devices, bcs passives, -20 C, 1.08 V
+     - code ratio -0.24 %, peaking 0.09 dB, top code 42.3 MHz, THD
+       -37.15 dBc: met. At 85 C and 1.08 V the same silicon gives
+       -4.47 dB at the thd tone and 4.29 % code ratio (four codes outside
+       2 %), top code 33.5 MHz: the worst case of the rows at 85 C and
+       1.08 V, pending with them.
+   * - ff devices, wcs passives, 85 C, 1.32 V
+     - code ratio 1.26 %, peaking 0.001 dB, top code 37.1 MHz, function
+       -0.58 dB: met. At 85 C and 1.08 V: -0.90 dB at the thd tone and
+       0.21 % code ratio, met.
+
+CI was 31.0 min for the landing before this section (1858 s, spec phase
+1525 s). The spec phase is bound by total CPU time, 11,517 s over 8 cores,
+of which bench ac took 4,634 s (38 runs, each eight operating points by gmin
+stepping, about 700 Newton iterations each) and bench startup 1,767 s.
+Two bench changes shorten it without changing a figure:
+
+* bench startup ramps the supply slowly in 100 us instead of 1 ms. With the
+  start-up resistor opened the lock stays at 15 nA after the 100 us ramp at
+  ss_cold, so the case still needs the start-up leg, and the three corners
+  gave the figures of the 1 ms ramp (design failures, note 35). Each slow
+  case at ss_cold now takes about 1,300 time points at 100 ns, where a 1 ms
+  ramp took at least 5,100 at 200 ns;
+* bench thd runs seven tone periods instead of ten: the start transient is
+  down by about 190 dB after three, and ten periods gave the same THD
+  within 0.002 dB at tt and at ff, -20 C, 1.32 V.
+
+Warm starts of the operating point were tried on bench ac at tt and not
+taken: .nodeset on every node (with the Sparse solver, as KLU refused some
+nodes) cut the Newton iterations from 712 to 11, but ngspice's nodeset
+handling costs about 0.5 s a load at this size, so the analysis took about
+as long; on the 71 nodes of the two upper levels gmin stepping still ran its
+800 iterations; an operating point by transient (optran) took 756 to 1,000
+iterations; and other gmin-stepping factors and step limits moved the total
+over five runs by -9 to +15 %, the best of them worse at tt.
+

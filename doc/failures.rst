@@ -546,3 +546,21 @@ same settling times to five digits and a ripple below 3e-7 %. With 100 ns
 the three corners gave the figures of the 1 ms ramp: settled before the end
 of both slow ramps, and 3.77 us worst on the 1 us ramp at ss_cold. The bench
 takes 100 ns steps on the 100 us ramps.
+
+36. THD at ff, -20 C, 1.32 V (not fixed)
+----------------------------------------
+
+The crossings of revision 3 (design review, section 5) ran bench thd at ff,
+-20 C with both supplies on the extracted core. At 1.32 V the top code gives
+-35.98 dBc against -36 dBc (-36.50 dBc at code 0); at 1.08 V both codes
+give -36.25 to -36.32 dBc (`signoff sim --at temp=-20 --at vdd=...`, corner
+ff_hot). Ten tone periods instead of seven gave -35.978 dBc, so the bench
+does not set it. The third harmonic carries it (HD3 -36.0 dBc, HD2 -75 dBc,
+HD5 -73 dBc at code 7), so it is the pair itself: with gm locked to rbias,
+M1 runs at its highest gm/ID in fast and cold silicon. HD3 falls with the
+square of the overdrive, so about 3 % more overdrive would give -36.5 dBc. Lowering gm/ID at -20 C is the limit of
+note 24: M1 and its copies at 0.85 um cost 12.6 % more tail current, more
+saturation voltage at 85 C, where the stack has none to spare (note 21),
+and a lock that did not converge at ss_cold. No circuit change was tried for
+this case; it stands as a listed item in signoff/pending with its figure.
+
