@@ -350,8 +350,9 @@ points at 85 C and 1.08 V and at ss, -20 C, 1.08 V are held in CI.
      - the same rows: -1.55 dB and -1.04 %, gain missed and pending; drift
        -6.0 %.
    * - ff, -20 C, 1.32 V
-     - THD -35.98 dBc at code 7 against -36 dBc, missed (listed item
-       crossing_thd_ff_cold; design failures, note 36); -36.50 dBc at code
+     - THD -35.98 dBc at code 7 against -36 dBc, missed, with the cascodes
+       at their saturation edge (listed item crossing_thd_ff_cold; design
+       failures, note 36, with four bias changes tried); -36.50 dBc at code
        0; function -0.15 dB. The ac figures of section 3 stand for this unit:
        code ratio -0.31 %, peaking 0.21 dB, top code 46.1 MHz.
    * - ff, -20 C, 1.08 V

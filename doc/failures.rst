@@ -556,11 +556,38 @@ The crossings of revision 3 (design review, section 5) ran bench thd at ff,
 give -36.25 to -36.32 dBc (`signoff sim --at temp=-20 --at vdd=...`, corner
 ff_hot). Ten tone periods instead of seven gave -35.978 dBc, so the bench
 does not set it. The third harmonic carries it (HD3 -36.0 dBc, HD2 -75 dBc,
-HD5 -73 dBc at code 7), so it is the pair itself: with gm locked to rbias,
-M1 runs at its highest gm/ID in fast and cold silicon. HD3 falls with the
-square of the overdrive, so about 3 % more overdrive would give -36.5 dBc. Lowering gm/ID at -20 C is the limit of
-note 24: M1 and its copies at 0.85 um cost 12.6 % more tail current, more
-saturation voltage at 85 C, where the stack has none to spare (note 21),
-and a lock that did not converge at ss_cold. No circuit change was tried for
-this case; it stands as a listed item in signoff/pending with its figure.
+HD5 -73 dBc at code 7). The headroom bench shows why it grows at 1.32 V: the
+cascodes sit at their saturation edge there (-3 mV) while M1 keeps 168 mV,
+because the vcas step comes from the start-up leg, whose current rises with
+the supply: 0.20 V at 1.08 V and 0.28 V at 1.32 V at ff, -20 C. The step
+that shares the two margins evenly is 0.18 to 0.23 V at all twelve drift
+points.
 
+Four changes of the bias were tried (extracted core, the bias as schematic,
+`signoff sim` of bench headroom at the twelve drift points, and of the
+benches named, thd at ff, -20 C, 1.32 V):
+
+* a PMOS diode of 4u/1u or 16u/1u from vcas to vcm, to clamp the step: it
+  does not conduct below its threshold, and the margins moved by 4 mV at
+  most;
+* the step resistor 10 % shorter (280 um): THD -36.21 dBc with the cascode
+  at 13 mV, bench cmfb_loop at ss_cold and the planted servo-sign fault
+  (bench cmerror) as before, but M1 lost 5 to 7 mV at 85 C and 1.08 V and
+  the top-code drift there fell from -12.2 to -13.1 % at ss and from -9.6
+  to -10.1 % at tt (bench drift);
+* half of the step current from the start-up leg and half from the lock
+  (1.2 uA, a copy of XPD): the step held 0.17 to 0.24 V and THD was
+  -36.53 dBc, drift moved 0.4 % at most and the tail at ss, 85 C, 1.08 V
+  gained 7 mV, but the lock current now reaches vcm through the step
+  resistor: in the whole sign-off run (scratch clone) the node-B common-mode
+  loops at ss_cold had their low-frequency pole below 10 kHz (loop gain
+  -19 - 124j there, which bench cmfb_loop rejects), one operating point of
+  bench ac needed the transient fallback, and the planted servo-sign fault
+  had no operating point at ff_hot, so it was no longer caught;
+* the same with the lock share taken back out of vcm by a 0.55u/2u copy of
+  the tail: the lock settled at a wrong point (step 0.5 to 0.7 V, the
+  margins of M1, cascode and tail below -270 mV).
+
+None was kept. The case stands as a listed item in signoff/pending with its
+figure; a step that holds 0.2 V without coupling the lock into vcm is the
+open fix.

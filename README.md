@@ -111,8 +111,9 @@ and design failures, notes 29 to 34), so the landed unit stays.
 The crossings outside CI (doc/design_review.rst, section 5; `signoff sim` of
 benches ac and thd on the extracted core, 2026-12-23) add one miss to the
 rows above: THD of the top code at ff, -20 C, 1.32 V is -35.98 dBc against
--36 dBc, where M1 runs at its highest gm/ID (design failures, note 36). It
-stands in signoff/pending as crossing_thd_ff_cold.
+-36 dBc, with the cascodes at their saturation edge because the vcas step
+rises with the supply (design failures, note 36). It stands in
+signoff/pending as crossing_thd_ff_cold.
 
 The datasheet (doc/datasheet.rst) gives the code table, the model's fitted
 parameters and linearity record, the sequencer and its flow, and the curves:
