@@ -13,7 +13,7 @@
 * bias by coupling alone, so the 100 us ramp shows the start-up leg: with the
 * start-up resistor XRS opened, the lock stays at 15 nA after it at ss_cold
 * (at tt and ff_hot it starts without XRS too). A 1 ms ramp gave the same
-* figures at the three corners (settled before the ramp ends) in about three
+* figures at the three corners (settled before the ramp ends) in about 2.5
 * times the run time of this deck. Each ramp runs with 1 fF and with 20 pF,
 * the largest capacitance allowed on the rbias pin.
 
