@@ -385,6 +385,10 @@ Two bench changes shorten it without changing a figure:
   down by about 190 dB after three, and ten periods gave the same THD
   within 0.002 dB at tt and at ff, -20 C, 1.32 V.
 
+With both, the whole CI took 25.3 min (1515 s, spec phase 1229 s, 9,401 s of
+CPU time in the spec runs; `.ci/run` in a clean clone on 8 cores,
+2026-12-24), with every figure as before.
+
 Warm starts of the operating point were tried on bench ac at tt and not
 taken: .nodeset on every node (with the Sparse solver, as KLU refused some
 nodes) cut the Newton iterations from 712 to 11, but ngspice's nodeset
