@@ -555,12 +555,12 @@ ibuf is a current sink for the test buffer and always stays below vdd (row
 ibuf_below_vdd).
 
 A resistor from vdd starts the lock, so the block has no start-up circuit of
-its own. Bench startup ramps vdd and vddio from zero in 1 us and in 100 us, with
-1 fF and with 20 pF on rbias, and measures the time from the end of the ramp
-until the supply current of the whole filter last leaves a 2 % band around
-its conducting value. The 88 unit tails draw most of that current, so it
-shows the lock itself. The ripple on rbias over the last 10 us of each case
-is held by the project's own row rbias_pin_ripple.
+its own. Bench startup ramps vdd and vddio from zero in 1 us and in 100 us,
+with 1 fF and with 20 pF on rbias, and measures the time from the end of the
+ramp until the supply current of the whole filter last leaves a 2 % band
+around its conducting value. The 88 unit tails draw most of that current, so
+it shows the lock itself. The ripple on rbias over the last 10 us of each
+case is held by the project's own row rbias_pin_ripple.
 
 8. Layout of the core
 =====================

@@ -365,9 +365,9 @@ points at 85 C and 1.08 V and at ss, -20 C, 1.08 V are held in CI.
        2 %), top code 33.5 MHz: the worst case of the rows at 85 C and
        1.08 V, pending with them.
    * - ff devices, wcs passives, 85 C, 1.32 V
-     - code ratio 1.26 %, peaking 0.001 dB, top code 37.1 MHz, function
-       -0.58 dB: met. At 85 C and 1.08 V: -0.90 dB at the thd tone and
-       0.21 % code ratio, met.
+     - code ratio 1.26 %, peaking 0.001 dB, top code 37.1 MHz, THD
+       -45.49 dBc, function -0.58 dB: met. At 85 C and 1.08 V: -0.90 dB at
+       the thd tone and 0.21 % code ratio, met.
 
 CI was 31.0 min for the landing before this section (1858 s, spec phase
 1525 s). The spec phase is bound by total CPU time, 11,517 s over 8 cores,
