@@ -770,7 +770,9 @@ analysis with three recorded attempts is in the design failures
 (doc/failures.rst, notes 17, 21, 23 and 24). All but the last share one
 cause: at 85 C and 1.08 V the tail, M1, cascode and loads of a unit do not
 fit in the supply with margin, so the unit's gain and transconductance fall
-there. Two other unit stacks were tried against it (notes 29 to 34), and the
+there. Two other unit stacks were tried against it (notes 29 to 34). The
+uncascoded one met the drift row on its extracted core but missed the
+function row at ss_cold, which the landed unit meets (notes 37 to 41), so the
 landed unit stays.
 
 .. list-table::

@@ -398,3 +398,98 @@ as long; on the 71 nodes of the two upper levels gmin stepping still ran its
 iterations; and other gmin-stepping factors and step limits moved the total
 over five runs by -9 to +15 %, the best of them worse at tt.
 
+
+6. The uncascoded unit on the extracted core
+============================================
+
+Stack S was carried through the filter once more, with the common-mode
+loops of note 33 and three further changes: the unit drawn at the
+schematic's sizes (41.5 um pitch, DRC and LVS clean, core_ratio met at every
+corner in signoff/foygm_core.toml), a bias that places vcm for both ends of
+the temperature range and shares one supply term between offset and pin
+(design failures, note 37), and cap_cmim sides refitted on the model fitted
+to the extracted core (notes 38 and 39). The table compares its whole
+sign-off run (`signoff run signoff/foygm.toml`, extracted core, 2026-12-24)
+with the landed unit's CI run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - Limit
+     - Landed unit
+     - Uncascoded unit
+   * - drift
+     - -5 to 5 %
+     - -12.2 % (missed)
+     - -2.74 % at ss, 85 C, 1.08 V
+   * - sat_margin
+     - at least 50 mV
+     - -79.5 mV (missed)
+     - 52.8 mV
+   * - function
+     - -1.0 to 0.5 dB
+     - -0.69 dB at ff_hot
+     - -1.06 dB at ss_cold (missed)
+   * - function_hot_low
+     - -1.0 to 0.5 dB
+     - -2.09 dB (missed)
+     - -0.91 dB
+   * - code_ratio_hot_low
+     - -2 to 2 %
+     - 2.99 % (missed)
+     - -0.75 %
+   * - unit_gain
+     - at least 21
+     - 9.3 (missed)
+     - 30.4
+   * - unit_gain_change
+     - -0.01 to 0.01
+     - 0.091 (missed)
+     - 0.0131 (missed)
+   * - bias_gm
+     - -2 to 2 %
+     - 1.83 %
+     - 0.93 %
+   * - peaking
+     - at most 0.3 dB
+     - 0.028 dB
+     - 0.088 dB at ff_hot
+   * - thd
+     - at most -36 dBc
+     - -38.2 dBc
+     - -38.3 dBc at ss_cold
+   * - noise
+     - at most 300 uV
+     - 253 uV
+     - 274 uV at ff_hot
+   * - startup
+     - at most 5 us
+     - 3.77 us
+     - 4.85 us at ss_cold
+   * - power at tt
+     - at most 2.5 mW
+     - 2.12 mW
+     - 2.10 mW
+   * - Run time, 8 cores
+     - 30 min for CI
+     - 25 to 28 min (CI)
+     - 33.4 min (spec 1167 s, faults 837 s, the faults sharing the machine
+       with other runs)
+
+Every other row was met in both runs, and the four planted faults were caught
+(the servo-sign and group-slip patches regenerated for the new files). The
+uncascoded unit meets the drift row and four rows of the project's own that
+the landed unit misses (sat_margin, function_hot_low, code_ratio_hot_low and
+unit_gain), but it misses the function row at ss_cold, which the landed unit
+meets. The composite's G / go in the fitted model runs from 43 at ss_cold to
+about 1400 at ff, -20 C, 1.32 V, so a fit that keeps ff_hot below 0.3 dB of
+peaking rounds ss_cold off below the thd tone, and a fit that keeps ss_cold
+flat peaks 0.46 dB at ff_hot (design failures, note 41, with three attempts).
+THD at ff, -20 C, 1.32 V is -34.8 dBc on its schematic, against -35.98 dBc of
+the landed unit on the extracted core (listed item crossing_thd_ff_cold).
+Besides the model fit at that point, no crossing of the uncascoded unit was
+run on the extracted core. The landed unit stays, and scripts/side_fit.py,
+which fits the sides on a corner's fitted model and centres the top code by
+rbias, is kept for the next fit.

@@ -591,3 +591,141 @@ benches named, thd at ff, -20 C, 1.32 V):
 None was kept. The case stands as a listed item in signoff/pending with its
 figure; a step that holds 0.2 V without coupling the lock into vcm is the
 open fix.
+
+37. vcm placement and supply term of the uncascoded bias
+--------------------------------------------------------
+
+vcm came from a long diode on the lock current and rose 215 mV from -20 to
+85 C, while the window left by the tail and the loads rises only about
+130 mV. The tail kept 23 mV at ss, -20 C, 1.08 V, and at 85 C, 1.08 V the
+loads neared V_SD,sat, which cut the unit gain to 25 and took the offset
+source XPH1 into triode. The bias of the uncascoded unit now places vcm an
+rhigh drop, fed from the start-up leg, above a long diode on the lock
+current, feeds the offset sink from a PMOS copy,
+shortens the mirror's level shift to 0.11 V and cuts the rhigh share of the
+offset to about 7 % of a side. Five steps failed on the way (bench biasgm,
+and bench drift or thd where named, schematic):
+
+* the long diode twice as wide: vcm fell 110 mV at -20 C and 190 mV at
+  85 C, and the tail lost its margin at every point. A diode on the lock
+  current alone keeps a fixed ratio of about 1.7 between its overdrive at
+  85 C and at -20 C, so no size of it fits both ends;
+* the diode on a copy of the start-up current: vcm rose 90 to 180 mV from
+  1.08 to 1.32 V and by 50 mV more at ff than at ss, which put the loads at
+  -19 mV at ff, 85 C, 1.08 V;
+* a copy of M1 on the lock current below an rhigh drop carrying the same
+  current: the drop followed the rhigh corner, so vcm sat 150 to 190 mV
+  higher at ss than at ff, with the loads at 16 mV at ss, 85 C, 1.08 V and
+  the tail at 17 mV at ff, 85 C, 1.08 V;
+* no rhigh in the offset: gm held within -0.6 to +2.5 % of 27 C, but the top
+  code fell 3.5 % at ss, 85 C, 1.08 V, where the unit gain drops. About a
+  quarter of the former share balances that point against 85 C, 1.32 V;
+* the cross-pair tail XM32 at 1 um: the change of 1/A at 85 C, 1.08 V fell
+  to 0.0066, but the pair over-cancelled the output conductance and the
+  unit gain turned negative at ff and at tt, 85 C, 1.32 V. At 4 um, 1/A
+  changed by 0.016. The 2 um tail stays, and unit_gain_change is missed by
+  0.0011 to 0.0022 at 85 C, 1.08 V, because any more cancellation turns the
+  gain negative at ff, -20 C, 1.32 V, where A is already about 1500.
+
+The resistor drop gives vcm a higher source impedance, about 70 kohm with
+XCV and the wire load on it. THD at ff, -20 C, 1.32 V stays missed as
+before (-34.8 against -35.1 dBc with the former bias): gm at ff is 3.7 %
+lower with the smaller rhigh share, and the level of vcm does not move it
+(-34.8 dBc with vcm 170 mV lower).
+
+38. Damping on node B of the low-Q section (not kept)
+-----------------------------------------------------
+
+Node A of the second biquad carries three composite outputs and two inputs,
+and its lossless Q of 0.54 wants only 0.54 G / w0 there. Moving the damping
+composite onto node B of that section makes Q = sqrt(Cb / Ca), so node B
+takes the small total and node A the large one, and the small node then
+carries two outputs and two inputs less the output load's share: about
+0.3 pF to spare with the drawn unit. On the schematic at ss_cold (benches
+ac and thd, `signoff sim --schematic`, sides from the lossy equations of
+that topology) the response was met, but THD fell from -37.2 to -33.5 dBc.
+The forward and damping composites of that section then see the full
+output swing at their inputs instead of about 0.6 of it, so their third
+harmonic goes straight to the output. The damping stays on node A.
+
+39. Node A of the second section on the extracted unit
+------------------------------------------------------
+
+The drawn uncascoded unit gives the composite 191 fF of input and 454 fF of
+output capacitance per side (bench composite, extracted, tt), so node A of
+the second biquad carries 1.81 pF of composites, detector and route against
+the 1.66 pF of its lossless Q at 40 MHz. With the sides fitted to the
+schematic the extracted filter read 37.0 MHz and 0.92 dB of peaking at tt
+(bench ac). Two fits were run with scripts/side_fit.py on the model fitted
+to the extracted core (bench model, tt), each with that MIM held at 8 um:
+
+* an exact Butterworth needs the unit gm 8 % higher (rbias 26.8 kohm): the
+  top code read 39.7 MHz with 0.008 dB of peaking and 2.31 mW at tt, but
+  the extra current took the saturation margin at ss, 85 C, 1.08 V to
+  3.7 mV and bias_gm there to 5.3 % (benches headroom and biasgm, extracted
+  core, the bias of that time);
+* with gm held at rbias = 29.0 kohm the first section takes up the
+  difference, 0.03 dB rms from Butterworth up to 1.75 times the cutoff at
+  tt. In the whole sign-off run (extracted core) that fit peaked 0.46 dB at
+  ff_hot against the row's 0.3 dB: the cross pair cancels more of the
+  output conductance at ff (A = 216 at ff_hot, 1430 at ff, -20 C, 1.32 V,
+  against 77 at tt), so both sections lose less and their Q rises.
+
+A third fit shapes the sides at ff, -20 C, 1.32 V, the point of least loss
+(0.09 dB rms from Butterworth there), and rbias = 28.5 kohm centres the top
+code at tt. In the model at the fitted corners this gives 0 dB of peaking
+at tt and ss_cold, 0.09 dB at ff_hot and 0.13 dB at ff, -20 C, 1.32 V, and
+the lossier corners round off below the cutoff instead. That round-off
+costs the function row at ss_cold (note 41).
+
+40. Model fit refused the f^2 output loss at ff_hot
+---------------------------------------------------
+
+In the first whole sign-off run of the uncascoded unit, bench model stopped
+at ff_hot with "gox does not follow the units on and off", so neither model
+row had a figure there. The part of Re y22 that grows as f^2 was 0.87 to
+0.63 nS from code 0 to code 7 and bent by about 30 % between the codes,
+under a Re y22 of 1.4 to 3.7 uS that the cross pair sets. The check judged
+that bend against the part itself. A fit that judges the f^2 parts of Re y11
+and Re y22 against the whole of Re y at the high frequency, with a test that
+keeps a bend of 5 % of Re y22 failing, met both rows at ff_hot (0.045 % and
+-0.31 %, `signoff sim`, extracted core). It goes in with the uncascoded
+unit, because the landed unit's fit passes the check as it is.
+
+41. Passband gain at ss_cold against peaking at ff_hot (not fixed)
+-----------------------------------------------------------------
+
+The uncascoded unit with the bias of note 37, the drawn unit of 41.5 um
+pitch and the sides of note 39 met, in a whole sign-off run on the
+extracted core, the drift row (-2.74 % worst, at ss, 85 C, 1.08 V), the
+saturation margin (52.8 mV), unit_gain (30.4), function_hot_low (-0.91 dB)
+and code_ratio_hot_low (-0.75 %), with every other row met but two:
+unit_gain_change (0.0131 at ff, 85 C, 1.08 V) and the function row at
+ss_cold, -1.06 dB at the thd tone against -1.0 dB. At ss_cold the unit gain
+is 43, at ff_hot 216 and at ff, -20 C, 1.32 V about 1400, because the cross
+pair cancels a nearly fixed part of the output conductance while the rest
+of it moves with process. The passband at ss_cold loses about 0.43 dB to
+that gain at DC, 0.26 dB to compression of the 200 mVppd tone (vlin 230 mV
+against 305 mV at tt) and the rest to its lower Q. Three attempts, each on
+the extracted core (whole sign-off run or `signoff sim` of benches ac, thd,
+drift, headroom and biasgm):
+
+* sides shaped at tt (rbias 29.0 kohm): the function row was met, but ff_hot
+  peaked 0.46 dB against 0.3 dB;
+* sides shaped at ff, -20 C, 1.32 V (rbias 28.5 kohm): peaking 0.09 dB at
+  ff_hot, but -1.06 dB at ss_cold. A straight line between these two runs
+  meets both rows only within 0.02 dB of both limits, and an optimisation of
+  the sides on the fitted model for both rows gave 0.25 dB of peaking at
+  ff_hot with -0.75 dB at ss_cold in the model, about -1.03 dB in the
+  transistors by the offset between model and transistors in the two runs;
+* M1 of 0.9 um instead of 1.1 um, with the sides fitted again: vlin at tt
+  rose from 305 to 370 mV (bench model), THD at ss_cold fell from -38.3 to
+  -41.2 dBc and the function row there rose to -1.01 dB, but the tail lost
+  its margin at ss, 85 C, 1.08 V (-6.1 mV), drift there fell to -4.8 %,
+  function_hot_low to -1.07 dB, and the unit gain turned negative at ff,
+  -20 C, 1.08 V.
+
+The uncascoded unit therefore does not go in: it would trade the function
+row at ss_cold, met today, for the drift row. A negative conductance that
+follows the output conductance over process, rather than a fixed share of
+the tail, is the open fix.

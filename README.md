@@ -104,9 +104,12 @@ is not met either and stands in signoff/pending with three recorded attempts
 saturation margin share one cause (note 21): at 85 C and 1.08 V the tail,
 M1, cascode and loads do not fit in the supply with margin. Two other unit
 stacks were tried against it, the cascoded unit with a series-resistor lead
-and the uncascoded unit with a cross-coupled pair, and neither met the three
-rows with THD and node capacitance held (doc/design_review.rst, section 4,
-and design failures, notes 29 to 34), so the landed unit stays.
+and the uncascoded unit with a cross-coupled pair (doc/design_review.rst,
+sections 4 and 6, and design failures, notes 29 to 34 and 37 to 41). The
+uncascoded unit, drawn and carried through the filter, met the drift row,
+sat_margin, function_hot_low, code_ratio_hot_low and unit_gain in a whole
+sign-off run on its extracted core, but missed the function row at ss_cold
+(-1.06 dB), which the landed unit meets, so the landed unit stays.
 
 The crossings outside CI (doc/design_review.rst, section 5; `signoff sim` of
 benches ac and thd on the extracted core, 2026-12-23) add one miss to the
@@ -137,7 +140,10 @@ make test      # tests of the measurement scripts
 `python3 scripts/cap_sizing.py` gives the cap_cmim sides of the four nodes
 from the lossy node equations, given G and A of a composite and its input
 and output capacitance per side (composite bench) and the other loads of
-each node. `make model` compiles the Verilog-A model with OpenVAF into build/models,
+each node. `scripts/side_fit.py` fits the sides on the model that bench
+model fitted at one corner, with node A of the second section held, and
+gives the rbias that centres the top code on the typical corner's fit.
+`make model` compiles the Verilog-A model with OpenVAF into build/models,
 where benches model and sequencer read it (bench model fails when it is
 older than models/foygm.va), `make linearity` fits it at tt and runs it over input level and code,
 `make sequencer` runs the sequencer's reset test and its bench around the
