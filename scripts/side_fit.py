@@ -130,14 +130,14 @@ def fit(model, held_a2, target_hz, scale=None):
 
     def unpack(x):
         k = scale if scale is not None else x[3]
-        return {"a1": x[0] * 1e-12, "b1": x[1] * 1e-12, "a2": held_a2, "b2": x[2] * 1e-12}, k, target_hz
+        return {"a1": x[0] * 1e-12, "b1": x[1] * 1e-12, "a2": held_a2, "b2": x[2] * 1e-12}, k
 
     def error(x):
         if min(x) <= 0:
             return 1e9
-        loads, k, target = unpack(x)
-        low = response(np.array([target / 400]), model, loads, k)[0]
-        gain = 20 * np.log10(np.abs(response(grid * target, model, loads, k) / low))
+        loads, k = unpack(x)
+        low = response(np.array([target_hz / 400]), model, loads, k)[0]
+        gain = 20 * np.log10(np.abs(response(grid * target_hz, model, loads, k) / low))
         return float(np.mean((gain - ideal) ** 2))
 
     start = [model["ca1"] * 1e12, model["cb1"] * 1e12, model["cb2"] * 1e12]
@@ -148,7 +148,7 @@ def fit(model, held_a2, target_hz, scale=None):
     rms = math.sqrt(best.fun)
     if rms > RMS_LIMIT_DB:
         raise FitError(f"no fit near Butterworth: {rms:.3f} dB rms from it")
-    loads, k, _ = unpack(best.x)
+    loads, k = unpack(best.x)
     return loads, k, rms
 
 
