@@ -492,4 +492,7 @@ the landed unit on the extracted core (listed item crossing_thd_ff_cold).
 Besides the model fit at that point, no crossing of the uncascoded unit was
 run on the extracted core. The landed unit stays, and scripts/side_fit.py,
 which fits the sides on a corner's fitted model and centres the top code by
-rbias, is kept for the next fit.
+rbias, is kept for the next fit. The spread of G / go comes from the cross
+pair's narrow tail, whose share of the tail current moves with process; a 0.6
+by 5 um tail holds A at 1.2 V and 27 C within 77 to 88 over the three
+processes on the schematic (note 41), and is the next step.

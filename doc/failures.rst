@@ -726,6 +726,18 @@ drift, headroom and biasgm):
   -20 C, 1.08 V.
 
 The uncascoded unit therefore does not go in: it would trade the function
-row at ss_cold, met today, for the drift row. A negative conductance that
-follows the output conductance over process, rather than a fixed share of
-the tail, is the open fix.
+row at ss_cold, met today, for the drift row.
+
+Bench biasgm with the cross pair's tail at its gate on vss shows where the
+spread comes from (schematic, `signoff sim` at the three corners). Without
+the pair, 1/A at 1.2 V and 27 C is 0.046 at tt, 0.045 at ss and 0.048 at ff,
+so the output conductance itself hardly moves with process. The pair removes
+0.034 of it at tt, 0.025 at ss and 0.044 at ff, because the share of the
+unit's tail current that its 0.3 um wide tail XM32 takes moves with process.
+With XM32 at 3 by 20 um (the same W/L) the pair removed 0.051 to 0.067, and
+the unit gain at 1.2 V and 27 C turned negative at every process. With XM32
+at 0.6 by 5 um, A at 1.2 V and 27 C is 80, 77 and 88 at tt, ss and ff, and
+over the twelve drift points it runs from 35 (ss, 85 C, 1.08 V) to 132 (ff,
+-20 C, 1.32 V) instead of 30 to 1935; bias_gm stays within -0.64 to +0.93 %
+and unit_gain_change is 0.0154. That tail is the next step, with the drawn
+unit and the sides fitted again; it was not run on the extracted core.
