@@ -474,7 +474,7 @@ with the landed unit's CI run of section 5.
      - 2.10 mW
    * - Run time, 8 cores
      - 30 min for CI
-     - 25 to 28 min (CI)
+     - 25 to 32 min (CI)
      - 33.4 min (spec 1167 s, faults 837 s, the faults sharing the machine
        with other runs)
 

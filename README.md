@@ -108,8 +108,8 @@ and the uncascoded unit with a cross-coupled pair (doc/design_review.rst,
 sections 4 and 6, and design failures, notes 29 to 34 and 37 to 41). The
 uncascoded unit, drawn and carried through the filter, met the drift row,
 sat_margin, function_hot_low, code_ratio_hot_low and unit_gain in a whole
-sign-off run on its extracted core, but missed the function row at ss_cold
-(-1.06 dB), which the landed unit meets, so the landed unit stays.
+sign-off run on its extracted core (2026-12-24), but missed the function row
+at ss_cold (-1.06 dB), which the landed unit meets, so the landed unit stays.
 
 The crossings outside CI (doc/design_review.rst, section 5; `signoff sim` of
 benches ac and thd on the extracted core, 2026-12-23) add one miss to the
