@@ -53,7 +53,7 @@ composite: setup
 	signoff sim $(CONFIG) composite --corner ff_hot
 
 codestep: setup
-	signoff sim $(CONFIG) codestep --corner ss_cold
+	signoff sim $(CONFIG) codestep --corner tt,ss_cold,ff_hot
 
 cmstep: setup
 	signoff sim $(CONFIG) cmstep --corner tt

@@ -65,10 +65,11 @@ made each one is named.
      - Misses code_ratio
      - One tail per unit, its gate always on vbn, steered by XM6 and XM7.
      - Composite bench (residual gm of an idle unit at ff_hot, below 1e-20 %
-       at code 0) and the code step run at ss_cold (`make codestep`): vbn
-       dips 17 mV, so every tail stays on. vcas dips 217 mV and vbp rises
-       59 mV while the new group's cascode and load gates charge, and the
-       node common modes settle within 5 mV in 0.75 to 0.97 us. The
+       at code 0) and the code step from 3 to 4 at ss_cold (`make codestep`
+       on 2026-12-24, extracted core): vbn dips 17 mV, so every tail stays
+       on. vcas dips 195 mV and vbp rises 51 mV while the new group's cascode
+       and load gates charge, and the node common modes settle within 5 mV
+       in 2.4 to 2.6 us (design failures, note 42). The
        specification sets no limit on this. A decoupling capacitor on vcas
        is left to the corner work.
    * - R5

@@ -741,3 +741,18 @@ over the twelve drift points it runs from 35 (ss, 85 C, 1.08 V) to 132 (ff,
 -20 C, 1.32 V) instead of 30 to 1935; bias_gm stays within -0.64 to +0.93 %
 and unit_gain_change is 0.0154. That tail is the next step, with the drawn
 unit and the sides fitted again; it was not run on the extracted core.
+
+42. Settling measure of bench codestep
+--------------------------------------
+
+Bench codestep compared each node common mode with its final value in a line
+of the form `let away = abs(node - final) > tolerance`, and took the final
+value from `let late = time > 1.4u`. On a let line of ngspice's control
+language a `>` redirects the output to a file named by the next word, so
+away held the plain difference, late held the time itself, and the settling
+times that the bench printed (0.75 to 0.97 us at ss_cold) measured nothing.
+The comparison now uses gt, the final value comes from an operating point at
+the new code and mode, and the run fails when a node is still outside 5 mV
+at the end of its window. The same step now settles in 2.4 to 2.6 us at
+ss_cold (`make codestep` on 2026-12-24, extracted core). Its tests run the
+deck on an RC stand-in with known settling times and bias dips. No other bench compares on a let line.
