@@ -83,8 +83,9 @@ The filter has the pins below. The sequencer's pins are in section 6.
 3. Operating conditions
 =======================
 
-Every figure in this datasheet holds under the conditions below, which are
-also those of the benches.
+The figures in this datasheet were measured under the bench conditions
+below. Their worst values are taken over the three sign-off corners given
+after the table, and the crossings that miss a limit are listed in section 11.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +300,14 @@ rbias = 29.0 kohm.
      - met at every corner
      - extracted layout, signoff/foygm_core.toml
 
+Over the 30 mismatch samples of code_ratio_mismatch the top-code f-3dB at tt
+spans 32.8 to 45.8 MHz (mean 39.3 MHz, sigma 2.8 MHz), because mismatch of
+the replica pair and of the pin amplifier moves the lock (section 7). No row
+holds it. These figures come from `signoff sim` of bench ac at tt with the
+sign-off's fixed seeds on 2026-12-24, extracted core.
+
 The project adds rows of its own from the design reviews and the model. They
-come from the same run.
+come from the same run as the table above.
 
 .. list-table::
    :header-rows: 1
@@ -349,10 +356,11 @@ come from the same run.
      - -79.5 (ss, 85 C, 1.08 V, missed)
      - extracted core
 
-Four more rows of the project's own hold the function and code ratio at 85 C
-and 1.08 V at every process and the gain of one unit at every drift point.
-Their figures come from `signoff sim` of benches ac and biasgm at the three
-corners on 2026-12-23.
+Four more rows hold the function and code ratio at 85 C and 1.08 V at every
+process and the gain of one unit at every drift point. Row code_ratio_hot_low
+holds the specification's code ratio there, and the other three are the
+project's own. Their figures come from `signoff sim` of benches ac and biasgm
+at the three corners on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +485,49 @@ the whole sign-off run of section 4, with the extracted core.
      - 0.00
      - 0.00
 
+After a code change the bias lines and node common modes move before the
+filter holds its new response. Bench codestep (`make codestep`) steps the
+code of the idle filter with 1 ns edges, starting from the operating point
+of the old code, and gives the time after the step from which the common
+mode of each integrating node stays within 5 mV of its operating point at
+the new code. The table gives that time for the output (outp, outn) and, in
+the last row, for the pads, from `make codestep` at the three corners on
+2026-12-24 with the extracted core. No other node settles more than 0.02 us
+after the output. The differential response was not measured in this run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Step
+     - tt (us)
+     - ss_cold (us)
+     - ff_hot (us)
+   * - code 3 to 4 (every switched group moves)
+     - 2.51
+     - 2.55
+     - 2.15
+   * - code 0 to 7
+     - 3.26
+     - 3.38
+     - 3.06
+   * - code 7 to 0
+     - 0.77
+     - 0.39
+     - 0.90
+   * - code 7 to 0 with test_en rising
+     - 0.78
+     - 0.42
+     - 0.90
+   * - the same, pads (padp, padn)
+     - 0.64
+     - 0.28
+     - 0.71
+
+In normal mode the output has settled 3.4 us after any of these code
+changes. While the groups move, vcas dips by up to 477 mV and vbp rises by up
+to 123 mV (code 0 to 7 at ff_hot), and vbn dips by at most 40 mV.
+
 6. Test mode and test sequencer
 ===============================
 
@@ -521,6 +572,15 @@ the state wraps from 15 to 0. Entering test mode always starts at code 0 with
 mux 0, because test_en low clears the state asynchronously, also when test
 mode is left in the middle of a sequence.
 
+A measurement after a strobe or after entering test mode must wait for the
+filter to settle (section 5, bench codestep on the extracted core). On
+entering test mode from code 7 the pads have settled 0.71 us after test_en
+rises and the filter output 0.90 us after it. After the strobe from code 3
+to 4, which moves every switched group at once, the output has settled
+within 2.6 us at every corner. The other one-code steps were not run, nor
+the steps into states 8 and 0, which change mux_sel as the code goes from 7
+to 0.
+
 Bench sequencer checks the logic in two ways. An Icarus reset test drives
 the RTL through reset, both modes, 17 strobes and a mid-sequence exit, and
 counts every output bit that is X or Z after rst_n (row sequencer_reset). A
@@ -548,9 +608,11 @@ The bias block holds gm of M1 at 2 / rbias. A replica unit (tail, switch,
 M1 pair and cascodes) has its gates 80 mV apart about vcm, and its
 differential current is compared with the current of the rbias pin, which a
 PMOS-input amplifier and a follower hold at twice that offset. Both offsets
-come from one current through matched rppd, so the lock depends only on
-rbias. vcm is the gate voltage of a long diode, and vcas rides 0.3 V above
-vcm, so the tail node and the M1 drain follow the stack's own overdrives.
+come from one current through matched rppd, so the lock follows rbias over
+supply, temperature and process. Mismatch of the replica pair and of the pin
+amplifier moves it from part to part (section 4). vcm is the gate voltage of
+a long diode, and vcas rides 0.3 V above vcm, so the tail node and the M1
+drain follow the stack's own overdrives.
 ibuf is a current sink for the test buffer and always stays below vdd (row
 ibuf_below_vdd).
 
@@ -761,13 +823,16 @@ and the node capacitance are the same at every code.
 11. Open items
 ==============
 
-One row of the specification, five rows of the project's own and one figure
-of the design review are not met. Each stays on the pending list
+Two rows of the specification (the drift, and the code ratio at 85 C and
+1.08 V), four rows of the project's own, one figure of the design review and
+the THD at one crossing are not met. Each stays on the pending list
 (signoff/pending) with its best figure (drift and sat_margin from the whole
 sign-off run of section 4, the rows at 85 C and 1.08 V and the unit gain
-from `signoff sim` of benches ac and biasgm at the three corners), and
-analysis with three recorded attempts is in the design failures
-(doc/failures.rst, notes 17, 21, 23 and 24). All but the last share one
+from `signoff sim` of benches ac and biasgm at the three corners, the THD
+crossing from `signoff sim` of bench thd at ff_hot with -20 C on 2026-12-24,
+extracted core). Analysis with three recorded attempts is in the design
+failures (doc/failures.rst, notes 17, 21, 23 and 24), and note 36 gives the
+four bias changes tried at the THD crossing. All but the last two share one
 cause: at 85 C and 1.08 V the tail, M1, cascode and loads of a unit do not
 fit in the supply with margin, so the unit's gain and transconductance fall
 there. Two other unit stacks were tried against it (notes 29 to 34). The
@@ -795,7 +860,7 @@ landed unit stays.
      - -1.0 to 0.5 dB
      - -2.09 dB
      - ss, 85 C, 1.08 V, bench ac, extracted core
-   * - code_ratio_hot_low (project's row)
+   * - code ratio at 85 C, 1.08 V (row code_ratio_hot_low)
      - -2 to 2 %
      - 2.99 %
      - ss, 85 C, 1.08 V, bench ac, extracted core
@@ -812,6 +877,11 @@ landed unit stays.
      - 10.0
      - ss_cold, composite bench by `signoff sim`, extracted composite; THD
        is met there
+   * - THD at ff, -20 C, 1.32 V (crossing_thd_ff_cold)
+     - at most -36 dBc
+     - -35.98 dBc
+     - code 7, bench thd, extracted core, outside CI; the cascodes sit at
+       their saturation edge because the vcas step rises with the supply
 
 The stretch rows are printed and gate nothing: the top-code f-3dB spans 36.2
 to 44.8 MHz over process against 36 to 44 MHz, and THD reaches -38.2 dBc at

@@ -14,9 +14,11 @@ in every position. A Verilog-A model, fitted at each corner from block
 simulations, follows the transistors' cutoff, and a SystemVerilog test
 sequencer steps the code and the biquad on each tester strobe. Every row is
 met at every corner except the cutoff drift at 85 C and 1.08 V and the rows
-of the project's own that share its cause there: the stack's saturation
-margin, the function and code ratio at that point and the unit gain
-(section 2). The datasheet is doc/datasheet.rst.
+that share its cause there: the specification's code ratio at that point,
+and the project's own rows for the function at that point, the stack's
+saturation margin and the unit gain. At the crossing of ff, -20 C and
+1.32 V, which CI does not run, THD of the top code misses too (-35.98 dBc
+against -36 dBc, section 2). The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -75,6 +77,10 @@ figures and reasons in signoff/pending.
 | flow_hold | at least 0 ns | 0.126 | slow and fast | met |
 | flow_routing | 0 | 0 | | met |
 
+Over the 30 mismatch samples of code_ratio_mismatch the top-code f-3dB at tt
+spans 32.8 to 45.8 MHz (sigma 2.8 MHz), and no row holds it (`signoff sim` of
+bench ac at tt with the sign-off's fixed seeds, extracted core, 2026-12-24).
+
 The project's own rows:
 
 | row | limit | tt | worst | status |
@@ -86,10 +92,12 @@ The project's own rows:
 | sat_margin | at least 50 mV | -29.8 at 85 C, 1.08 V | -79.5 at ss_cold, 85 C, 1.08 V | missed, pending |
 | model_code_ratio (model's own cutoffs) | -2 to 2 % | 0.21 | 0.57 at ss_cold | met |
 
-Four more rows of the project's own hold the case of 85 C and 1.08 V at every
-process, and A of one unit on the bias block at every drift point. Their
-figures come from `signoff sim` of benches ac and biasgm at tt, ss_cold and
-ff_hot on 2026-12-23, ac with the extracted core and biasgm on the schematic.
+Four more rows hold the case of 85 C and 1.08 V at every process, and A of
+one unit on the bias block at every drift point. Row code_ratio_hot_low holds
+the specification's code ratio there, and the other three are the project's
+own. Their figures come from `signoff sim` of benches ac and biasgm at tt,
+ss_cold and ff_hot on 2026-12-23, ac with the extracted core and biasgm on the
+schematic.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
@@ -152,7 +160,8 @@ OpenROAD flow in build/flow (its `make lvs` fails as installed and is not
 called). `make sweep` runs noise and THD at every code at tt, and
 `make drift-plot RUN=name` draws doc/drift.png from the last `make signoff`.
 `make composite` characterises one composite at tt and ff_hot,
-`make codestep` steps the code from 3 to 4 at ss_cold, and `make cmstep`
+`make codestep` steps the code from 3 to 4, 0 to 7 and 7 to 0 and enters
+test mode at each corner (datasheet, sections 5 and 6), and `make cmstep`
 steps the input common mode by 100 mV at each corner. These benches carry
 no row, so the sign-off does not run them. `make signoff` runs the whole
 sign-off of the filter, as CI does.
@@ -220,8 +229,10 @@ The bias holds gm of M1 at 2 / rbias. A replica unit (tail, switch, M1 pair
 and cascodes) has its gates 80 mV apart about vcm, and its differential
 current is compared with the current of the rbias pin, which a PMOS-input
 amplifier and a follower hold at twice that offset. Both offsets come from
-one current through matched rppd, so the lock depends only on rbias. A
-resistor from vdd starts the lock without a start-up circuit of its own.
+one current through matched rppd, so the lock follows rbias over supply,
+temperature and process. Mismatch of the replica pair and of the pin
+amplifier moves it from part to part (section 2). A resistor from vdd
+starts the lock without a start-up circuit of its own.
 vcm is the gate voltage of a long diode, and vcas rides 0.3 V above vcm, so
 the tail node and the M1 drain follow the stack's own overdrives.
 
