@@ -301,9 +301,10 @@ rbias = 29.0 kohm.
      - extracted layout, signoff/foygm_core.toml
 
 Over the 30 mismatch samples of code_ratio_mismatch the top-code f-3dB at tt
-spans 32.8 to 45.8 MHz (mean 39.3 MHz, sigma 2.8 MHz), because mismatch of
-the replica pair and of the pin amplifier moves the lock (section 7). No row
-holds it. These figures come from `signoff sim` of bench ac at tt with the
+spans 32.8 to 45.8 MHz (mean 39.3 MHz, sigma 2.8 MHz), and no row holds it.
+The code ratio holds over the same samples, while the absolute cutoff follows
+the lock of section 7, which mismatch of its replica pair and pin amplifier
+moves. These figures come from `signoff sim` of bench ac at tt with the
 sign-off's fixed seeds on 2026-12-24, extracted core.
 
 The project adds rows of its own from the design reviews and the model. They
@@ -574,12 +575,12 @@ mode is left in the middle of a sequence.
 
 A measurement after a strobe or after entering test mode must wait for the
 filter to settle (section 5, bench codestep on the extracted core). On
-entering test mode from code 7 the pads have settled 0.71 us after test_en
-rises and the filter output 0.90 us after it. After the strobe from code 3
-to 4, which moves every switched group at once, the output has settled
-within 2.6 us at every corner. The other one-code steps were not run, nor
-the steps into states 8 and 0, which change mux_sel as the code goes from 7
-to 0.
+entering test mode from code 7 the pads have settled within 0.71 us of
+test_en rising and the filter output within 0.90 us, at every corner. After
+the strobe from code 3 to 4, which moves every switched group at once, the
+output has settled within 2.6 us at every corner. The other one-code steps
+were not run, nor the steps into states 8 and 0, which change mux_sel as the
+code goes from 7 to 0.
 
 Bench sequencer checks the logic in two ways. An Icarus reset test drives
 the RTL through reset, both modes, 17 strobes and a mid-sequence exit, and

@@ -755,4 +755,5 @@ The comparison now uses gt, the final value comes from an operating point at
 the new code and mode, and the run fails when a node is still outside 5 mV
 at the end of its window. The same step now settles in 2.4 to 2.6 us at
 ss_cold (`make codestep` on 2026-12-24, extracted core). Its tests run the
-deck on an RC stand-in with known settling times and bias dips. No other bench compares on a let line.
+deck on an RC stand-in with known settling times and bias dips. No other
+bench compares on a let line.
